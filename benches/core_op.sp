@@ -1,0 +1,54 @@
+ALDEX core operating regions at the bias point
+.param if_cm=0.3
+.include ../spice/aldex.spice
+
+* SUPPLY AND REFERENCE
+VDD vdd 0 {vdd}
+VREF vref 0 {vdd}
+IB vref ibias 50u
+VPD pds 0 0
+RPD pds pd 1k
+
+* IF HELD AT ITS COMMON MODE
+VIFP ifps 0 {if_cm}
+RIFP ifps ifp 50
+VIFN ifns 0 {if_cm}
+RIFN ifns ifn 50
+
+* LO SOURCES AT REST
+VLOP lops 0 0
+RLOP lops lop 50
+VLON lons 0 0
+RLON lons lon 50
+
+RLOAD rfout 0 50
+XDUT vdd 0 ifp ifn lop lon rfout ibias pd aldex
+
+.control
+op
+let triode_a = @m.xdut.xcore.xmal.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xdut.xcore.xmal.msky130_fd_pr__nfet_01v8_lvt[vds]
+let triode_b = @m.xdut.xcore.xmbl.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xdut.xcore.xmbl.msky130_fd_pr__nfet_01v8_lvt[vds]
+let triode_c = @m.xdut.xcore.xmcl.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xdut.xcore.xmcl.msky130_fd_pr__nfet_01v8_lvt[vds]
+let triode_d = @m.xdut.xcore.xmdl.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xdut.xcore.xmdl.msky130_fd_pr__nfet_01v8_lvt[vds]
+let sat_a = @m.xdut.xcore.xmau.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmau.msky130_fd_pr__nfet_01v8[vdsat]
+let sat_b = @m.xdut.xcore.xmbu.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmbu.msky130_fd_pr__nfet_01v8[vdsat]
+let sat_c = @m.xdut.xcore.xmcu.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmcu.msky130_fd_pr__nfet_01v8[vdsat]
+let sat_d = @m.xdut.xcore.xmdu.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmdu.msky130_fd_pr__nfet_01v8[vdsat]
+compose triode_all values $&triode_a $&triode_b $&triode_c $&triode_d
+compose sat_all values $&sat_a $&sat_b $&sat_c $&sat_d
+let triode_bias_mv = 1000*vecmin(triode_all)
+let sat_bias_mv = 1000*vecmin(sat_all)
+let core_ma = 1000*(@m.xdut.xcore.xmau.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xmbu.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xmcu.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xmdu.msky130_fd_pr__nfet_01v8[id])
+let supply_ma = -1000*i(vdd)
+let if_gate_cm = (v(xdut.ifgp) + v(xdut.ifgn))/2
+let if_gate_offset_mv = 1000*(v(xdut.ifgp) - v(xdut.ifgn))
+let vifb = v(xdut.vifb)
+echo "triode_bias_mv = $&triode_bias_mv"
+echo "sat_bias_mv = $&sat_bias_mv"
+echo "core_ma = $&core_ma"
+echo "supply_ma = $&supply_ma"
+echo "if_gate_cm = $&if_gate_cm"
+echo "vifb = $&vifb"
+echo "if_gate_offset_mv = $&if_gate_offset_mv"
+.endc
+.end

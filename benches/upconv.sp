@@ -1,0 +1,83 @@
+ALDEX up-conversion, 10 MHz IF on a 2.44 GHz LO
+.param if_cm=0.3
+.param pif=-25
+.param vif={2*sqrt(2*50*1e-3*pwr(10, pif/10))}
+.include ../spice/aldex.spice
+
+* SUPPLY AND REFERENCE
+VDD vdd 0 {vdd}
+VREF vref 0 {vdd}
+IB vref ibias 50u
+VPD pds 0 0
+RPD pds pd 1k
+
+* IF, SINGLE-ENDED THROUGH 50 OHM
+VIFP ifps 0 dc {if_cm} sin({if_cm} {vif} 10meg)
+RIFP ifps ifp 50
+VIFN ifns 0 {if_cm}
+RIFN ifns ifn 50
+
+* LO, 0 DBM FROM 100 OHM DIFFERENTIAL
+VLOP lops 0 dc 0 sin(0 0.4472 2.44g)
+RLOP lops lop 50
+VLON lons 0 dc 0 sin(0 -0.4472 2.44g)
+RLON lons lon 50
+
+RLOAD rfout 0 50
+XDUT vdd 0 ifp ifn lop lon rfout ibias pd aldex
+
+.save v(vdd) v(rfout) v(xdut.xcore.lgp) v(xdut.xcore.lgn) i(vdd)
+.save v(ifp) v(xdut.ifgp) v(xdut.ifgn) v(xdut.prip) v(xdut.prin) v(xdut.sech)
+.save @m.xdut.xcore.xmal.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xmal.msky130_fd_pr__nfet_01v8_lvt[vds]
+.save @m.xdut.xcore.xmbl.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xmbl.msky130_fd_pr__nfet_01v8_lvt[vds]
+.save @m.xdut.xcore.xmcl.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xmcl.msky130_fd_pr__nfet_01v8_lvt[vds]
+.save @m.xdut.xcore.xmdl.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xmdl.msky130_fd_pr__nfet_01v8_lvt[vds]
+.save @m.xdut.xcore.xmau.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xmau.msky130_fd_pr__nfet_01v8[vds]
+.save @m.xdut.xcore.xmbu.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xmbu.msky130_fd_pr__nfet_01v8[vds]
+.save @m.xdut.xcore.xmcu.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xmcu.msky130_fd_pr__nfet_01v8[vds]
+.save @m.xdut.xcore.xmdu.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xmdu.msky130_fd_pr__nfet_01v8[vds]
+
+.control
+tran 10p 200n 0 5p
+
+* SUPPLY POWER, AND SETTLING FROM THE FIRST IF PERIOD TO THE SECOND
+meas tran idd avg i(vdd) from=100n to=200n
+meas tran vsupply avg v(vdd) from=100n to=200n
+meas tran idd_first avg i(vdd) from=0 to=100n
+let power_mw = -idd*vsupply*1000
+let settle_supply_pct = 100*abs(idd - idd_first)/abs(idd)
+echo "power_mw = $&power_mw"
+echo "settle_supply_pct = $&settle_supply_pct"
+
+* CORE REGIONS OVER THE LO CYCLE
+let triode_a = @m.xdut.xcore.xmal.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xdut.xcore.xmal.msky130_fd_pr__nfet_01v8_lvt[vds]
+let triode_b = @m.xdut.xcore.xmbl.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xdut.xcore.xmbl.msky130_fd_pr__nfet_01v8_lvt[vds]
+let triode_c = @m.xdut.xcore.xmcl.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xdut.xcore.xmcl.msky130_fd_pr__nfet_01v8_lvt[vds]
+let triode_d = @m.xdut.xcore.xmdl.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xdut.xcore.xmdl.msky130_fd_pr__nfet_01v8_lvt[vds]
+let sat_a = @m.xdut.xcore.xmau.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmau.msky130_fd_pr__nfet_01v8[vdsat]
+let sat_b = @m.xdut.xcore.xmbu.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmbu.msky130_fd_pr__nfet_01v8[vdsat]
+let sat_c = @m.xdut.xcore.xmcu.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmcu.msky130_fd_pr__nfet_01v8[vdsat]
+let sat_d = @m.xdut.xcore.xmdu.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmdu.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran tma min triode_a from=100n to=200n
+meas tran tmb min triode_b from=100n to=200n
+meas tran tmc min triode_c from=100n to=200n
+meas tran tmd min triode_d from=100n to=200n
+meas tran sma min sat_a from=100n to=200n
+meas tran smb min sat_b from=100n to=200n
+meas tran smc min sat_c from=100n to=200n
+meas tran smd min sat_d from=100n to=200n
+compose triode_all values $&tma $&tmb $&tmc $&tmd
+compose sat_all values $&sma $&smb $&smc $&smd
+let triode_cycle_mv = 1000*vecmin(triode_all)
+let sat_cycle_mv = 1000*vecmin(sat_all)
+echo "triode_cycle_mv = $&triode_cycle_mv"
+echo "sat_cycle_mv = $&sat_cycle_mv"
+
+* WAVEFORMS FOR THE TONE EXTRACTION
+linearize v(rfout) v(xdut.xcore.lgp) v(xdut.xcore.lgn) v(ifp) v(xdut.ifgp) v(xdut.ifgn) v(xdut.prip) v(xdut.prin) v(xdut.sech)
+wrdata upconv.txt v(rfout) v(xdut.xcore.lgp) v(xdut.xcore.lgn)
+let if_gates = v(xdut.ifgp) - v(xdut.ifgn)
+let primary = v(xdut.prip) - v(xdut.prin)
+wrdata stages.txt v(ifp) if_gates primary v(xdut.sech)
+.endc
+.end

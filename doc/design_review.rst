@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. A second review of the plan added two cases (S1, S2), which we checked with the shortest simulation that shows them. Each line gives the failing case, its severity, what we did, and the test or run that covers it. The runs named here are rows of ``signoff run signoff/aldex.toml`` unless the line says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 30 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - Single-ended drive puts signal on one side of stage 1 only. With the cross-feedback alone making the other side, the outputs differ by the loop gain, 6 dB at a loop gain of 0.5.
+     - Stage 2 is a degenerated PMOS pair on a tail current source, so its common mode is rejected and the cross-feedback only trims. In simulation the tail's output resistance is only a few kOhm at 0.2 to 0.5 V across it, and its common-mode leak partly cancels the unbalance that the cross-feedback resistors add. The balance therefore rests on that ratio, which a change of the feedback resistor upsets (1 kOhm gives 0.7 dB).
+     - balun_gain_imbalance_10m, balun_gain_imbalance_50m, balun_phase_error_10m, balun_phase_error_50m, at both input common modes and every corner
+   * - R2
+     - serious
+     - The core bias did not close: 0.75 mA in a 20/0.5 um triode device needs about 0.45 V of overdrive, so the IF gates would sit near 1.0 V.
+     - Lower devices are 64/0.5 um nfet_01v8_lvt, 0.5 mA a cell, with the IF gate bias VIFB set by a replica dual-gate cell at 0.80 to 0.88 V over the corners. The balun gain counts the cross-feedback boost.
+     - core_triode_bias, core_saturation_bias, function_tt, conversion_gain, input_p1db
+   * - R3
+     - serious
+     - At 0.35 V input common mode stage 1 loses current and a pull-down-only output cannot hold the core's bias.
+     - The tail absorbs the input common mode, and a common-mode loop moves the tail current in both directions against VIFB. The output common mode no longer follows the input, but the balun gain still does (3.7 at 0.25 V to 4.6 at 0.35 V at tt), so the conversion gain moves by about 1.4 dB each way.
+     - conversion_gain, input_p1db, core_triode_cycle at 0.25 and 0.35 V; cmfb_phase_margin
+   * - R4
+     - serious
+     - The chain as planned landed at +7 to +12 dB at tt, which leaves too little LO isolation for the offset budget.
+     - A gain plan per stage (README). The chain is near +1 dB at tt and at most +5.5 dB at ff_cold.
+     - function_tt, conversion_gain, lo_isolation
+   * - R5
+     - serious
+     - Mobility at 85 C and the MIM corners spread the gain by 11 to 14 dB against a 7 dB window.
+     - Tanks are de-Qed (primary near Q 5, LO tanks near Q 4). The LO and RF buffers take their current from a reference that follows the core's overdrive, so the LO swing rises where mobility falls.
+     - conversion_gain at every corner; primary_detune; the crossings are pending
+   * - R6
+     - serious
+     - The offset budget left out the resistor pairs, which alone gave about 10 mV in the worst sample.
+     - A table of every matched pair of the balun with its sensitivity and sigma is in the balun file. Two lines are above the 1.5 mV line budget (stage 1 loads 1.95 mV, PMOS pair 1.81 mV); the total is 3.2 mV sigma against 5.5 mV.
+     - lo_isolation, 16 fixed-seed samples at every corner and both input common modes
+   * - R7
+     - serious
+     - With PD asserted, the balun's resistive loads and cross-feedback leave a path of about 3 mA from VDD to VSS.
+     - A PMOS header in the balun's supply, opened by PD and counted in the headroom.
+     - power_down_current, with IF and LO applied
+   * - R8
+     - moderate
+     - The cross-feedback's common-mode loop never reaches unity, so a phase margin does not exist there, and breaking one resistor at a time reads the square of the loop gain.
+     - Both resistors are broken together, with differential and with common-mode injection, and the figure is the margin of the largest loop gain. The common-mode loop, which has a crossover, has its own phase-margin row.
+     - balun_dm_loop_margin, balun_cm_loop_margin, cmfb_phase_margin
+   * - R9
+     - moderate
+     - The LO tank could not resonate on the core's gate capacitance alone, so the pair would swing with the supply.
+     - About 2 nH with about 2 pF of MIM per side, de-Qed. The swing target is now 0.1 to 0.2 V at the upper gates (see S2).
+     - lo_gate_swing, printed by upconv at every corner
+   * - R10
+     - moderate
+     - The primary was counted both as two coupled 2 nH halves and as 4 nH, which put the resonance near 2.0 GHz.
+     - Halves of 1.333 nH with k_h = 0.5, each coupled to the secondary with 0.606.
+     - primary_resonance_tt, primary_resonance, primary_detune
+   * - S1
+     - serious
+     - No kind analog configuration checks the drawn core and balun, so a layout fault (swapped LO gates, unequal wiring on the balun outputs) would pass CI while the schematic rows stay green.
+     - Not built yet: no block is drawn in this landing. When the core and balun are drawn, each gets a kind analog configuration with DRC, LVS and an extracted bench on every landing, and the whole-circuit benches take their extracted netlists.
+     - pending rows aldex_core_layout and if_balun_layout
+   * - S2
+     - serious
+     - The planned LO swing of 0.35 to 0.5 V takes the lower core devices out of triode near the LO peak, which a bias-point check does not see. A scratch bench of the core and bias block (not committed) showed it: with the first bias (82 mV on the middle node) and 0.2 V peak on the upper gates, the least VDSAT minus VDS over the cycle was -14 mV at tt and -90 mV at ss_cold.
+     - The middle node was lowered to about 55 mV, the lower devices moved to the low-threshold nfet for more overdrive, and the LO swing at the upper gates was cut to 0.1 to 0.15 V. The triode margin is now taken as the least over the LO cycle with LO and IF applied.
+     - core_triode_cycle (least over the LO cycle, every corner, both input common modes), lo_gate_swing

@@ -1,0 +1,39 @@
+Design notes
+============
+
+Each design failure met while building the first cut, with its cause and fix. Runs marked scratch were made with decks that are not committed. The others are benches of ``signoff/aldex.toml``.
+
+Core
+----
+
+- **Lower devices saturated by the LO.** The first bias put the middle node at 0.17 V with 0.28 V of overdrive, which left 48 mV to VDSAT at the bias point, because the kit's VDSAT is about 0.8 of the overdrive. Any LO swing took the lower devices into saturation near the peak (scratch core bench, tt). We lowered the middle node, set by the replica's resistor, to 35 mV in the replica (about 55 mV in the core) and cut the LO swing at the upper gates to about 0.15 V peak.
+- **Cold corners still saturated.** With the middle node at about 0.1 V and 0.15 V peak on the upper gates, the least margin over the cycle was -13 mV at ss_cold and -2 mV at ff_cold (scratch core bench). The lower middle node above cured it.
+- **IF gate bias above the balun's headroom.** With regular nfets the replica set VIFB to 0.92 to 0.98 V. The balun's PMOS pair leaves saturation at the -15 dBm peak above about 0.9 V at ss_cold. The lower devices and the replica's lower device are now nfet_01v8_lvt, and VIFB is 0.80 to 0.88 V (core_op).
+- **Core current above the replica ratio.** The core draws about 15 % more than eight times the replica, because the replica's upper device sits at 0.8 V of VDS and the core's at 1.7 V, and DIBL at L = 0.15 um is large. We accept it; it costs 0.3 mA.
+
+Gain over corners
+-----------------
+
+- **9 dB of spread with fixed currents.** With every block on a copy of IBIAS, the chain ran from -13.1 dB at ss_hot to -3.9 dB at ff_cold at 0.3 V input common mode (scratch chain bench). The core's conversion gain alone moved by a factor of 2.4 between ss_cold and ss_hot, which is mobility.
+- **A constant-gm reference made it worse.** A beta-multiplier reference for the LO and RF buffers lost current at the resistor-high corners, and ss_hot fell to -14.9 dB (scratch chain bench). It was removed, and its start-up circuit with it.
+- **Fix.** The LO and RF buffers now take their current from the drop of the core replica's gate voltage across a wide lvt device and a res_high_po, which follows the lower devices' overdrive and so 1/k. The LO tank de-Q is the same resistor type, so the resistor corner cancels in the swing. The RF buffer gain went from 0.69 to 1.67. The chain now runs from -4.8 dB (ss_hot, 0.25 V) to +5.5 dB (ff_cold, 0.35 V) in upconv.
+- **Primary detuned by the RF buffer.** Growing the RF buffer's input device loaded the secondary and moved the primary resonance from 2.44 to 2.29 GHz (xfmr). The tuning MIM went from 21.85 to 20.1 um.
+
+IF balun
+--------
+
+- **Stage 1 gain too high.** Resistor loads that drop 1 V gave stage 1 a gain of 15 to 20, which a degenerated pair on a tail cannot attenuate in the 1.71 V stack. The loads are diode-connected pfets, so stage 1 has a gain near 0.8 and stage 2 makes the gain.
+- **Common-gate current followed the resistor corner.** With its level from IREF times a resistor, stage 1 ran from 0.47 to 1.7 mA, return loss fell to 6.5 dB and the gain expanded 5.7 dB at -15 dBm (ff_cold, 0.35 V). The replica's source now sits on a divider from the switched supply.
+- **Slow wake-up with a latched state.** The common-gate bias node had 4 pF charged from 10 uA, so stage 1 stayed off for about 330 ns after PD fell. With a DC input step the outputs split to 0.22 and 1.46 V for about 150 ns before recovering, and the wake-up took 706 ns at tt (power_down). The cap is now 1 pF, the split is gone, and the balance rows still pass (balun_ac).
+
+LO and RF buffers
+-----------------
+
+- **LO bias out of range.** Stacking the gate-bias replica on the tail's reference diode put IREF near 1.7 V, which the bias block's pfet mirror cannot supply. The replica has its own pfet mirror (0.1 mA).
+- **LO ringing.** A de-Q resistor across the tank left a 0.12 V ring at the sixth LO harmonic on the core's gates. The de-Q is one resistor a side to VDD.
+- **Output match.** The RF drain spiral is 7 nH, not the 4 nH first placed in the top level, for the match to 50 ohm.
+
+Benches
+-------
+
+- **Settling read the IF.** The first settling figure compared the supply current in two halves of the IF period and read the IF-rate change of the balun's current as 2 to 3 % of drift. It now compares whole IF periods, and the sideband gain of the first IF period with the second (upconv).

@@ -1,0 +1,112 @@
+.subckt if_balun VDD VSS IFP IFN OUTP OUTN FBP FBN CMS CMI VIFB IREF PDH
+* FBP and FBN are the output ends of the cross-feedback resistors. The top level
+* joins FBP to OUTP and FBN to OUTN, and the loop testbench opens both there.
+* CMS is joined to CMI at the top level and opened by the common-mode loop testbench.
+
+* A kit resistor ignores m for its value, so parallel strips are separate
+* instances. A MOSFET with m copies shares one mismatch draw, and mult sets its
+* sigma for the whole area.
+
+* SUPPLY HEADER
+XMHEAD VDDSW PDH VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=750 nf=25 ad=113.1 as=113.1 pd=787.54 ps=787.54 m=2 mult=2 ; 16 mV drop at 7.4 mA, under 1 uA off
+
+* REFERENCE MIRROR
+XMREF IREF IREF VDDSW VDDSW sky130_fd_pr__pfet_01v8 L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; L as the tail, 1:50 to the fixed tail
+XMREFCG CGBIAS IREF VDDSW VDDSW sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 10 uA into the gate replica
+XMREFERR NBIAS IREF VDDSW VDDSW sky130_fd_pr__pfet_01v8 L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 50 uA for the error amplifier tail
+
+* COMMON-GATE BIAS
+* The replica source sits on a supply divider, so the pin level does not follow
+* the resistor corner. The stage 1 current stays between 1.4 and 1.9 mA over the
+* corners at 0.3 V input common mode.
+XRPINTOP VDDSW PINREF VSS sky130_fd_pr__res_high_po_1p41 L=50.485 ; 11.9 k
+XRPINBOT PINREF VSS VSS sky130_fd_pr__res_high_po_1p41 L=9.219 ; 2.4 k, 0.3 V at PINREF
+XMREPCG CGBIAS CGBIAS PINREF VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; one narrow finger, W set in simulation for 1.5 mA a side at tt
+XCCG CGBIAS VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; 1 pF, holds the gates against the pin coupling and charges in 100 ns from 10 uA
+
+* STAGE 1
+XM1P MIDP CGBIAS IFP VSS sky130_fd_pr__nfet_01v8 L=0.5 W=160 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9 ; 1/gm near 65 ohm at 1.5 mA
+XM1N MIDN CGBIAS IFN VSS sky130_fd_pr__nfet_01v8 L=0.5 W=160 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
+XRDCP0 IFP VSS VSS sky130_fd_pr__res_high_po_5p73 L=6.306 ; two 430 ohm strips, 215 ohm with 1/gm matches 50 ohm
+XRDCP1 IFP VSS VSS sky130_fd_pr__res_high_po_5p73 L=6.306
+XRDCN0 IFN VSS VSS sky130_fd_pr__res_high_po_5p73 L=6.306
+XRDCN1 IFN VSS VSS sky130_fd_pr__res_high_po_5p73 L=6.306
+XM3P MIDP MIDP VDDSW VDDSW sky130_fd_pr__pfet_01v8 L=0.3 W=800 nf=32 ad=116 as=123.25 pd=809.28 ps=859.86 m=2 mult=2 ; about 1 V drop puts MID at 0.55 V (ss_cold) to 0.83 V
+XM3N MIDN MIDN VDDSW VDDSW sky130_fd_pr__pfet_01v8 L=0.3 W=800 nf=32 ad=116 as=123.25 pd=809.28 ps=859.86 m=2 mult=2
+
+* STAGE 2
+* The pair sits in its own n-well tied to TAIL, which removes its source
+* junctions from the tail node and the body effect from the stack.
+XM2P OUTN MIDP SOURCEP TAIL sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1000 nf=40 ad=145 as=152.25 pd=1011.6 ps=1062.18 m=4 mult=4 ; weak inversion for headroom, 2000 um2 for matching
+XM2N OUTP MIDN SOURCEN TAIL sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1000 nf=40 ad=145 as=152.25 pd=1011.6 ps=1062.18 m=4 mult=4
+XRSP0 SOURCEP TAIL VSS sky130_fd_pr__res_high_po_5p73 L=0.7 ; ten 112 ohm strips, 11 ohm, sets the stage 2 gain
+XRSP1 SOURCEP TAIL VSS sky130_fd_pr__res_high_po_5p73 L=0.7
+XRSP2 SOURCEP TAIL VSS sky130_fd_pr__res_high_po_5p73 L=0.7
+XRSP3 SOURCEP TAIL VSS sky130_fd_pr__res_high_po_5p73 L=0.7
+XRSP4 SOURCEP TAIL VSS sky130_fd_pr__res_high_po_5p73 L=0.7
+XRSP5 SOURCEP TAIL VSS sky130_fd_pr__res_high_po_5p73 L=0.7
+XRSP6 SOURCEP TAIL VSS sky130_fd_pr__res_high_po_5p73 L=0.7
+XRSP7 SOURCEP TAIL VSS sky130_fd_pr__res_high_po_5p73 L=0.7
+XRSP8 SOURCEP TAIL VSS sky130_fd_pr__res_high_po_5p73 L=0.7
+XRSP9 SOURCEP TAIL VSS sky130_fd_pr__res_high_po_5p73 L=0.7
+XRSN0 SOURCEN TAIL VSS sky130_fd_pr__res_high_po_5p73 L=0.7 ; ten 112 ohm strips, 11 ohm, sets the stage 2 gain
+XRSN1 SOURCEN TAIL VSS sky130_fd_pr__res_high_po_5p73 L=0.7
+XRSN2 SOURCEN TAIL VSS sky130_fd_pr__res_high_po_5p73 L=0.7
+XRSN3 SOURCEN TAIL VSS sky130_fd_pr__res_high_po_5p73 L=0.7
+XRSN4 SOURCEN TAIL VSS sky130_fd_pr__res_high_po_5p73 L=0.7
+XRSN5 SOURCEN TAIL VSS sky130_fd_pr__res_high_po_5p73 L=0.7
+XRSN6 SOURCEN TAIL VSS sky130_fd_pr__res_high_po_5p73 L=0.7
+XRSN7 SOURCEN TAIL VSS sky130_fd_pr__res_high_po_5p73 L=0.7
+XRSN8 SOURCEN TAIL VSS sky130_fd_pr__res_high_po_5p73 L=0.7
+XRSN9 SOURCEN TAIL VSS sky130_fd_pr__res_high_po_5p73 L=0.7
+XRLP0 OUTP VSS VSS sky130_fd_pr__res_high_po_5p73 L=28.725 ; four 1.7 k strips, 425 ohm, 0.85 V at 2 mA
+XRLP1 OUTP VSS VSS sky130_fd_pr__res_high_po_5p73 L=28.725
+XRLP2 OUTP VSS VSS sky130_fd_pr__res_high_po_5p73 L=28.725
+XRLP3 OUTP VSS VSS sky130_fd_pr__res_high_po_5p73 L=28.725
+XRLN0 OUTN VSS VSS sky130_fd_pr__res_high_po_5p73 L=28.725
+XRLN1 OUTN VSS VSS sky130_fd_pr__res_high_po_5p73 L=28.725
+XRLN2 OUTN VSS VSS sky130_fd_pr__res_high_po_5p73 L=28.725
+XRLN3 OUTN VSS VSS sky130_fd_pr__res_high_po_5p73 L=28.725
+
+* CROSS-FEEDBACK
+* Each resistor also feeds its stage 2 gate forward to the output in phase. At
+* 2 k this alone would unbalance single-ended drive by 0.6 dB, and the common-mode
+* leak of the tail takes most of it back. At 1 k the outputs end up 0.7 dB and
+* 3 deg apart.
+XRFP FBP MIDP VSS sky130_fd_pr__res_high_po_5p73 L=34.021 ; 2 k, loop gain near 0.1
+XRFN FBN MIDN VSS sky130_fd_pr__res_high_po_5p73 L=34.021
+
+* TAIL
+XMTAILF TAIL IREF VDDSW VDDSW sky130_fd_pr__pfet_01v8 L=1 W=1000 nf=50 ad=145 as=150.8 pd=1014.5 ps=1055.08 m=2 mult=2 ; fixed 2.5 mA, L=1 for output resistance at low Vds
+XMTAILC TAIL CMCTRL VDDSW VDDSW sky130_fd_pr__pfet_01v8 L=1 W=600 nf=30 ad=87 as=92.8 pd=608.7 ps=649.28 m=2 mult=2 ; loop-controlled part, about 1.6 mA at tt
+
+* COMMON-MODE LOOP
+XRCMP OUTP CMS VSS sky130_fd_pr__res_high_po_1p41 L=16.169 ; 4 k, keeps the sense pole near 100 MHz
+XRCMN OUTN CMS VSS sky130_fd_pr__res_high_po_1p41 L=16.169
+XMNBIAS NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=300 nf=6 ad=43.5 as=58 pd=301.74 ps=402.32 ; 50 uA at the tail density
+XMERRT ERRTAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=240 nf=6 ad=34.8 as=46.4 pd=241.74 ps=322.32 ; 40 uA, low Vdsat for VIFB down to 0.75 V
+XMERRS ERRMIR CMI ERRTAIL VSS sky130_fd_pr__nfet_01v8 L=0.5 W=120 nf=6 ad=17.4 as=23.2 pd=121.74 ps=162.32 ; weak inversion keeps ERRTAIL up at VIFB 0.75 V
+XMERRR CMCTRL VIFB ERRTAIL VSS sky130_fd_pr__nfet_01v8 L=0.5 W=120 nf=6 ad=17.4 as=23.2 pd=121.74 ps=162.32
+XMERRLS ERRMIR ERRMIR VDDSW VDDSW sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; small mirror, output resistance sets the loop gain
+XMERRLR CMCTRL ERRMIR VDDSW VDDSW sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCCM CMCTRL VDDSW sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; 1 pF, with the tail gate sets the dominant pole
+
+* OFFSET BUDGET
+* Sigma of each pair's difference from the kit's mismatch models, and its
+* sensitivity at OUTP - OUTN, at tt, 0.30 V input common mode, VIFB 0.85 V.
+*
+* | Pair                   | Devices                    | Sensitivity | Sigma   | At outputs |
+* |------------------------|----------------------------|-------------|---------|------------|
+* | Common-gate pair       | XM1P, XM1N, 160/0.5        | 2.03 mV/mV  | 0.53 mV | 1.08 mV    |
+* | DC paths               | XRDC, 2 x 430 ohm a side   | 1.40 mV/%   | 0.47 %  | 0.65 mV    |
+* | Stage 1 loads          | XM3P, XM3N, 1600/0.3       | 5.16 mV/mV  | 0.38 mV | 1.95 mV    |
+* | Degeneration           | XRS, 10 x 112 ohm a side   | 1.52 mV/%   | 0.65 %  | 0.99 mV    |
+* | PMOS pair              | XM2P, XM2N, 4000/0.5 lvt   | 5.26 mV/mV  | 0.34 mV | 1.81 mV    |
+* | Output loads           | XRL, 4 x 1.7 k a side      | 5.34 mV/%   | 0.13 %  | 0.68 mV    |
+* | Cross-feedback         | XRFP, XRFN, 2 k            | 0.01 mV/%   | 0.23 %  | 0.00 mV    |
+* | Common-mode sense      | XRCMP, XRCMN, 4 k          | 0.00 mV/%   | 0.71 %  | 0.00 mV    |
+* | Total, root sum square |                            |             |         | 3.18 mV    |
+*
+* The stage 1 loads and the PMOS pair exceed 1.5 mV because stage 1 has a gain
+* of only 0.8, so the stage 2 input offsets see nearly the full balun gain.
+.ends if_balun

@@ -1,0 +1,34 @@
+.subckt lo_buffer VDD VSS INP INN OUTP OUTN IREF
+
+* TAIL MIRROR
+* The swing at the core's upper gates follows the tail current, about 4 mV per tail finger
+* at tt. Retune it with nf and W of XMTAIL together (2.5 um a finger).
+XMREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ one tail finger at 50 uA
+XMTAIL TAIL IREF VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=90 nf=36 ad=13.05 as=13.775 pd=100.44 ps=106.02  $ 36 fingers, 1.7 mA, 0.15 V peak at the upper gates keeps the lower core devices in triode
+
+* GATE BIAS REPLICA
+XMSINK PMIRROR IREF VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 50 uA into the pfet mirror
+XMPDIODE PMIRROR PMIRROR VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ wide for VSG near 1.25 V at ss_cold
+XMPSOURCE GBIAS PMIRROR VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ 0.4 V of VSD left at 1.71 V
+XMREPLICA GBIAS GBIAS TREPLICA VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ pair VGS at half the tail, within a few mV
+XRTAIL TREPLICA VSS VSS sky130_fd_pr__res_high_po_0p69 L=14  $ 7.1 kOhm, tail drain near 0.33 V, 0.1 V above its VDSAT
+XCBIAS GBIAS VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20  $ 0.8 pF
+
+* INPUT COUPLING
+XCINP INP GATEP sky130_fd_pr__cap_mim_m3_1 W=22 L=22  $ 1 pF, keeps 95 % of the LO at the gate
+XCINN INN GATEN sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+XRBIASP GATEP GBIAS VSS sky130_fd_pr__res_high_po_0p35 L=20  $ 21 kOhm, high-pass corner at 8 MHz
+XRBIASN GATEN GBIAS VSS sky130_fd_pr__res_high_po_0p35 L=20
+
+* PAIR
+XM1 OUTP GATEP TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ steers the whole tail on 0.45 V of LO
+XM2 OUTN GATEN TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+
+* TANK
+* The de-Q resistors go from each drain to VDD, not across the tank, so that they also damp the
+* common-mode resonance of the spirals and the drain capacitance near 15 GHz. Placed across the
+* tank they leave a 0.12 V ring at the sixth LO harmonic on the core's upper gates.
+XCTANK OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3  $ 1.0 pF across, 2.42 GHz with the 2 nH spirals and the core
+XRDEQP OUTP VDD VSS sky130_fd_pr__res_high_po_5p73 L=4  $ 300 ohm, loaded Q near 4 against the MIM corners
+XRDEQN OUTN VDD VSS sky130_fd_pr__res_high_po_5p73 L=4
+.ends lo_buffer
