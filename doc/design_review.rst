@@ -40,7 +40,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R6
      - serious
      - The offset budget left out the resistor pairs, which alone gave about 10 mV in the worst sample.
-     - A table of every matched pair of the balun with its sensitivity and sigma is in the balun file. Two lines are above the 1.5 mV line budget (stage 1 loads 1.95 mV, PMOS pair 1.81 mV); the total is 3.2 mV sigma against 5.5 mV.
+     - Tables of every matched pair of the balun and of the core, with sensitivity and sigma, are in those block files. Two balun lines are above the 1.5 mV line budget (stage 1 loads 1.95 mV, PMOS pair 1.81 mV). The balun totals 3.2 mV sigma against 5.5 mV, and the core adds 1.9 mV as an equivalent IF-gate offset. The least isolation over the 128 samples is 32.5 dB.
      - lo_isolation, 16 fixed-seed samples at every corner and both input common modes
    * - R7
      - serious

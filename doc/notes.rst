@@ -24,7 +24,7 @@ IF balun
 
 - **Stage 1 gain too high.** Resistor loads that drop 1 V gave stage 1 a gain of 15 to 20, which a degenerated pair on a tail cannot attenuate in the 1.71 V stack. The loads are diode-connected pfets, so stage 1 has a gain near 0.8 and stage 2 makes the gain.
 - **Common-gate current followed the resistor corner.** With its level from IREF times a resistor, stage 1 ran from 0.47 to 1.7 mA, return loss fell to 6.5 dB and the gain expanded 5.7 dB at -15 dBm (ff_cold, 0.35 V). The replica's source now sits on a divider from the switched supply.
-- **Slow wake-up with a latched state.** The common-gate bias node had 4 pF charged from 10 uA, so stage 1 stayed off for about 330 ns after PD fell. With a DC input step the outputs split to 0.22 and 1.46 V for about 150 ns before recovering, and the wake-up took 706 ns at tt (power_down). The cap is now 1 pF, the split is gone, and the balance rows still pass (balun_ac).
+- **Slow wake-up with a latched state.** The common-gate bias node had 4 pF charged from 10 uA, so stage 1 stayed off for about 330 ns after PD fell. With a DC input step the outputs split to 0.22 and 1.46 V for about 150 ns before recovering, and the wake-up took 706 ns at tt (power_down). The cap is now 1 pF, the split is gone, the wake-up takes 329 to 366 ns over the corners (power_down), and the balance rows still pass (balun_ac).
 
 LO and RF buffers
 -----------------
@@ -37,3 +37,12 @@ Benches
 -------
 
 - **Settling read the IF.** The first settling figure compared the supply current in two halves of the IF period and read the IF-rate change of the balun's current as 2 to 3 % of drift. It now compares whole IF periods, and the sideband gain of the first IF period with the second (upconv).
+
+Choices that differ from the plan
+---------------------------------
+
+- The bias voltages of the balun (common-gate level), the LO buffer (gate bias) and the RF buffer (VRFB) are made inside each block from a replica of its own devices, fed by a current from aldex_bias. Only VIFB and VLOB, which must track the core, come from the bias block's replica dual-gate cell.
+- The LO and RF buffers take their reference current from the overdrive-tracking reference, not from a copy of IBIAS (see gain over corners).
+- The LO swing at the upper gates is 0.1 to 0.15 V, not 0.35 to 0.5 V, so that the lower devices stay in triode over the cycle (review case S2).
+- The balun's stage 1 loads are diode-connected pfets, not resistors, and its balance rests on the tail's common-mode leak against the cross-feedback, as the review table notes under R1.
+- The cross-feedback resistors and the common-mode loop end on ports of the balun (FBP, FBN, CMS, CMI) that the top level joins, so that the loop benches can break them without a second copy of the circuit.

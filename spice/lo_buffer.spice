@@ -4,7 +4,7 @@
 * The swing at the core's upper gates follows the tail current, about 4 mV per tail finger
 * at tt. Retune it with nf and W of XMTAIL together (2.5 um a finger).
 XMREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ one tail finger at 50 uA
-XMTAIL TAIL IREF VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=90 nf=36 ad=13.05 as=13.775 pd=100.44 ps=106.02  $ 36 fingers, 1.7 mA, 0.15 V peak at the upper gates keeps the lower core devices in triode
+XMTAIL TAIL IREF VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=90 nf=36 ad=13.05 as=13.775 pd=100.44 ps=106.02  $ 36 fingers, 1.9 mA at tt; 0.15 V peak at the upper gates keeps the lower core devices in triode
 
 * GATE BIAS REPLICA
 XMSINK PMIRROR IREF VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 50 uA into the pfet mirror

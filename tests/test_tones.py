@@ -172,14 +172,6 @@ def test_too_few_points(tmp_path):
         tones.read_wrdata(path)
 
 
-def test_window_outside_data(tmp_path):
-    time, value = mixer_output(-24.0, -27.0, stop=150e-9)
-    path = write_wrdata(tmp_path / "rfout.txt", time, value)
-
-    with pytest.raises(WaveformError, match="outside the data"):
-        tones.sideband_powers(tones.read_wrdata(path), F_LO, F_IF, T_START, T_STOP)
-
-
 def test_non_uniform_step(tmp_path):
     time, value = mixer_output(-24.0, -27.0)
     time[7000:] += 0.5 * STEP * np.linspace(0, 1, len(time) - 7000)
@@ -189,28 +181,18 @@ def test_non_uniform_step(tmp_path):
         tones.read_wrdata(path)
 
 
-def test_window_not_whole_if_periods(tmp_path):
-    time, value = mixer_output(-24.0, -27.0)
+@pytest.mark.parametrize("options, window, message", [
+    ({"stop": 150e-9}, (T_START, T_STOP), "outside the data"),
+    ({}, (T_START, 150e-9), "0.5 periods of 1e\\+07 Hz, not a whole number"),
+    ({}, (T_START + 0.5 * STEP, T_STOP), "not on the 1e-11 s sample grid"),
+    ({"step": 250e-12}, (T_START, T_STOP), "too coarse"),
+])
+def test_bad_window(tmp_path, options, window, message):
+    time, value = mixer_output(-24.0, -27.0, **options)
     path = write_wrdata(tmp_path / "rfout.txt", time, value)
 
-    with pytest.raises(WaveformError, match="0.5 periods of 1e\\+07 Hz, not a whole number"):
-        tones.sideband_powers(tones.read_wrdata(path), F_LO, F_IF, T_START, 150e-9)
-
-
-def test_window_edge_off_grid(tmp_path):
-    time, value = mixer_output(-24.0, -27.0)
-    path = write_wrdata(tmp_path / "rfout.txt", time, value)
-
-    with pytest.raises(WaveformError, match="not on the 1e-11 s sample grid"):
-        tones.sideband_powers(tones.read_wrdata(path), F_LO, F_IF, T_START + 0.5 * STEP, T_STOP)
-
-
-def test_step_too_coarse(tmp_path):
-    time, value = mixer_output(-24.0, -27.0, step=250e-12)
-    path = write_wrdata(tmp_path / "rfout.txt", time, value)
-
-    with pytest.raises(WaveformError, match="too coarse"):
-        tones.sideband_powers(tones.read_wrdata(path), F_LO, F_IF, T_START, T_STOP)
+    with pytest.raises(WaveformError, match=message):
+        tones.sideband_powers(tones.read_wrdata(path), F_LO, F_IF, *window)
 
 
 def test_missing_file_and_column(tmp_path):
@@ -239,17 +221,21 @@ def write_stages(path, time, usb_dbm):
     return write_wrdata(path, time, *columns)
 
 
-def test_post_upconv(tmp_path):
+def run_upconv(folder, first_period_scale=1.0):
     time, rfout = mixer_output(-27.0, -24.0, lo_dbm=-52.0)
+    rfout = np.where(time < T_START, first_period_scale * rfout, rfout)
     _, gate_p = waveform([(F_LO, -1.0)], offset=1.2, seed=2)
     _, gate_n = waveform([(F_LO, -2.0)], offset=1.2, seed=3)
-    write_wrdata(tmp_path / "upconv.txt", time, rfout, gate_p, gate_n)
-    write_stages(tmp_path / "stages.txt", time, -27.0)
+    write_wrdata(folder / "upconv.txt", time, rfout, gate_p, gate_n)
+    write_stages(folder / "stages.txt", time, -27.0)
 
-    result = run_post("aldex.post_upconv", tmp_path)
-
+    result = run_post("aldex.post_upconv", folder)
     assert result.returncode == 0, result.stderr
-    printed = figures(result.stdout)
+    return figures(result.stdout)
+
+
+def test_post_upconv(tmp_path):
+    printed = run_upconv(tmp_path)
     assert list(printed) == [
         "gain_db", "sideband_delta_db", "settle_db", "usb_db", "lsb_db",
         "lo_leak_dbm", "lo_swing_p_v", "lo_swing_n_v",
@@ -283,16 +269,7 @@ def test_post_upconv_missing_stages(tmp_path):
 
 def test_post_upconv_settling(tmp_path):
     # half the output in the first IF period is 6.02 dB of settling
-    time, rfout = mixer_output(-27.0, -24.0, lo_dbm=-52.0)
-    rfout = np.where(time < T_START, 0.5 * rfout, rfout)
-    _, gate = waveform([(F_LO, -1.0)], offset=1.2, seed=2)
-    write_wrdata(tmp_path / "upconv.txt", time, rfout, gate, gate)
-    write_stages(tmp_path / "stages.txt", time, -27.0)
-
-    result = run_post("aldex.post_upconv", tmp_path)
-
-    assert result.returncode == 0, result.stderr
-    printed = figures(result.stdout)
+    printed = run_upconv(tmp_path, first_period_scale=0.5)
     assert printed["settle_db"] == pytest.approx(20 * math.log10(2), abs=0.02)
     assert printed["gain_db"] == pytest.approx(-2.0, abs=0.01)
 

@@ -20,7 +20,7 @@ ALDEX is a double-balanced dual-gate direct up-conversion mixer for the transmit
 The table is made by `make results` from the last whole `signoff run signoff/aldex.toml`. Every figure is from the schematic: no block is drawn yet. It shows the worst figure of each row over the corners (tt; ss at 1.71 V and -40 C; ss at 1.71 V and 85 C; ff at 1.89 V and -40 C, the last three with the resistor and MIM corners), the input common modes and, for the isolation row, 16 fixed-seed mismatch samples at each.
 
 <!-- results:begin -->
-From `signoff run signoff/aldex.toml` (signoff 1.6c, 2026-12-20 18:00 UTC), verdict FAIL, schematic netlists.
+From `signoff run signoff/aldex.toml` (signoff 1.6c, 2026-12-20 18:09 UTC), verdict OPEN, schematic netlists.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -37,7 +37,7 @@ From `signoff run signoff/aldex.toml` (signoff 1.6c, 2026-12-20 18:00 UTC), verd
 | Upper minus lower sideband gain (transistors) | at least -0.5, at most 0.5 | -0.2926 | dB | ss_hot if_cm=0.25 | -0.2926 | 0.2777 | met on the schematic (stretch) |
 | Cross-feedback loop, differential (positive) injection: dB below unity of the largest loop gain over frequency (transistors) | at least 6 | 16.743 | dB | ss_hot if_cm=0.35 | 16.743 | 22.157 | met on the schematic |
 | Cross-feedback loop, common-mode (negative) injection: dB below unity of the largest loop gain over frequency (transistors) | at least 6 | 35.474 | dB | ss_hot if_cm=0.35 | 35.474 | 40.978 | met on the schematic |
-| RF buffer stability factor K with its matching in place, least from 1 MHz to 10 GHz (transistors) | at least 1 | 2.3353 |  | ff_cold | 2.3353 | 7.0737 | met on the schematic |
+| RF buffer stability factor K with its matching in place, least from 1 MHz to 10 GHz (transistors) | at least 1 | 2.3083 |  | ff_cold | 2.3083 | 6.9747 | met on the schematic |
 | Input third-order intercept point (model) | at least -8 |  | dBm |  |  |  | not measured |
 | Model conversion gain minus transistor conversion gain, same corner (model against transistors) | at least -1, at most 1 |  | dB |  |  |  | not measured |
 | RF output noise floor, estimated from .noise at the bias point (model) | at most -150 |  | dBm/Hz |  |  |  | not measured (stretch) |
