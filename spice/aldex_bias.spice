@@ -16,7 +16,7 @@ XN2 PG IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.
 * PFET MIRRORS
 XP0 PG PG VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ 50 uA at 0.3 V overdrive
 XPS PG PDB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ holds the mirror off in power-down
-XP3 VIFB PG VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ 50 uA, one eighth of a core cell
+XP3 VIFB PG VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ 50 uA into a replica of one finger in eight
 XP4 VLOB PG VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * OVERDRIVE-TRACKING REFERENCE FOR THE LO AND RF BUFFERS
