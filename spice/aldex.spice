@@ -36,15 +36,16 @@ CWPDH PDH VSS 10f
 CWCMS CMS VSS 10f
 .ends aldex
 
-* Centre-tapped transformer, lumped, Q 8 at 2.44 GHz. The primary halves aid
+* Centre-tapped transformer, lumped, Q 8 at 2.44 GHz for each winding as it is
+* driven: the primary differentially, 4 nH with 7.66 ohm. The primary halves aid
 * from P through the centre tap to N, so 2 Lh (1 + kh) = 4 nH. Each half
 * couples to the secondary with 0.7 sqrt((1 + kh)/2), which gives 0.7 for the
 * whole primary.
 .subckt aldex_xfmr P N CT S SC VSS
 LPA P PA 1.333n
-RPA PA CT 2.555
+RPA PA CT 3.83
 LPB CT PB 1.333n
-RPB PB N 2.555
+RPB PB N 3.83
 LSEC S SA 4n
 RSEC SA SC 7.67
 KPAB LPA LPB 0.5
