@@ -49,6 +49,7 @@ def main():
         gate_n = tones.read_wrdata(path, LO_GATE_N)
 
         powers = tones.sideband_powers(rfout, F_LO, F_IF, T_START, T_STOP)
+        spurs = tones.spur_powers(rfout, F_LO, F_IF, T_START, T_STOP)
         gain = tones.conversion_gain(powers, P_IN_DBM)
         first = tones.conversion_gain(tones.sideband_powers(rfout, F_LO, F_IF, T_FIRST, T_START), P_IN_DBM)
         swing_p = tones.tone_amplitude(gate_p, F_LO, T_START, T_STOP)
@@ -64,6 +65,7 @@ def main():
     print(f"usb_db = {gain.usb_db:.4f}")
     print(f"lsb_db = {gain.lsb_db:.4f}")
     print(f"lo_leak_dbm = {powers.lo_dbm:.4f}")
+    print(f"spur_2if_dbc = {tones.spur_rejection(powers, spurs):.4f}")
     print(f"lo_swing_p_v = {swing_p:.4f}")
     print(f"lo_swing_n_v = {swing_n:.4f}")
     for name, value in stages.items():

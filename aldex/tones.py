@@ -159,6 +159,21 @@ def sideband_powers(waveform, f_lo, f_if, t_start, t_stop):
     )
 
 
+def spur_powers(waveform, f_lo, f_if, t_start, t_stop, order=2):
+    """Tones at the LO plus and minus order times the IF, in dBm into 50 ohm."""
+    if not 0 < order * f_if < f_lo:
+        raise WaveformError(f"spur offset {order} x {f_if:.6g} Hz must be positive and below the LO")
+    samples, span = _window(waveform, t_start, t_stop, (f_if, f_lo))
+    return tuple(
+        dbm_from_amplitude(_amplitude(samples, span, f_lo + sign * order * f_if, waveform.source))
+        for sign in (1, -1))
+
+
+def spur_rejection(powers, spurs):
+    """Weaker sideband over the stronger spur, in dB."""
+    return min(powers.usb_dbm, powers.lsb_dbm) - max(spurs)
+
+
 def conversion_gain(powers, p_in_dbm):
     """Gain of each sideband over the available input power."""
     if not math.isfinite(p_in_dbm):

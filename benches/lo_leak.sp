@@ -1,5 +1,7 @@
-ALDEX LO leakage to RFOUT, IF at its common mode
+ALDEX LO leakage to RFOUT with the IF applied, for mismatch samples
 .param if_cm=0.3
+.param pif=-25
+.param vif={2*sqrt(2*50*1e-3*pwr(10, pif/10))}
 .include ../spice/aldex.spice
 
 * SUPPLY AND REFERENCE
@@ -9,8 +11,8 @@ IB vref ibias 50u
 VPD pds 0 0
 RPD pds pd 1k
 
-* IF HELD AT ITS COMMON MODE
-VIFP ifps 0 {if_cm}
+* IF, SINGLE-ENDED THROUGH 50 OHM
+VIFP ifps 0 dc {if_cm} sin({if_cm} {vif} 10meg)
 RIFP ifps ifp 50
 VIFN ifns 0 {if_cm}
 RIFN ifns ifn 50
@@ -25,11 +27,29 @@ RLOAD rfout 0 50
 XDUT vdd 0 ifp ifn lop lon rfout ibias pd aldex
 
 .save v(rfout)
+.save @m.xdut.xcore.xmal.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xmal.msky130_fd_pr__nfet_01v8_lvt[vds]
+.save @m.xdut.xcore.xmbl.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xmbl.msky130_fd_pr__nfet_01v8_lvt[vds]
+.save @m.xdut.xcore.xmcl.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xmcl.msky130_fd_pr__nfet_01v8_lvt[vds]
+.save @m.xdut.xcore.xmdl.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xmdl.msky130_fd_pr__nfet_01v8_lvt[vds]
 
-* The step, 1/(40 f_lo), puts the window of the last 20 LO periods on the
+* The step, 1/(40 f_lo), puts the window of one IF period from 10 ns on the
 * sample grid.
 .control
-tran 10.245901639p 15n 0 5.1229508197p
+tran 10.245901639p 110n 0 5.1229508197p
+
+* CORE TRIODE MARGIN OVER THE WINDOW
+let triode_a = @m.xdut.xcore.xmal.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xdut.xcore.xmal.msky130_fd_pr__nfet_01v8_lvt[vds]
+let triode_b = @m.xdut.xcore.xmbl.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xdut.xcore.xmbl.msky130_fd_pr__nfet_01v8_lvt[vds]
+let triode_c = @m.xdut.xcore.xmcl.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xdut.xcore.xmcl.msky130_fd_pr__nfet_01v8_lvt[vds]
+let triode_d = @m.xdut.xcore.xmdl.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xdut.xcore.xmdl.msky130_fd_pr__nfet_01v8_lvt[vds]
+meas tran tma min triode_a from=10n to=110n
+meas tran tmb min triode_b from=10n to=110n
+meas tran tmc min triode_c from=10n to=110n
+meas tran tmd min triode_d from=10n to=110n
+compose triode_all values $&tma $&tmb $&tmc $&tmd
+let triode_cycle_mv = 1000*vecmin(triode_all)
+echo "triode_cycle_mv = $&triode_cycle_mv"
+
 linearize v(rfout)
 wrdata lo_leak.txt v(rfout)
 .endc

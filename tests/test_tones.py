@@ -92,6 +92,34 @@ def test_sideband_powers(tmp_path, usb_dbm, lsb_dbm):
     assert abs(powers.lo_dbm - -30.0) < 0.01
 
 
+@pytest.mark.parametrize("upper_dbm, lower_dbm", [(-58.0, -64.0), (-64.0, -58.0)])
+def test_spur_rejection(tmp_path, upper_dbm, lower_dbm):
+    time, value = waveform([
+        (F_LO + F_IF, -24.0),
+        (F_LO - F_IF, -26.0),
+        (F_LO + 2 * F_IF, upper_dbm),
+        (F_LO - 2 * F_IF, lower_dbm),
+        (F_LO + 3 * F_IF, -40.0),  # third order, not counted
+    ])
+    path = write_wrdata(tmp_path / "rfout.txt", time, value)
+    rfout = tones.read_wrdata(path)
+
+    powers = tones.sideband_powers(rfout, F_LO, F_IF, T_START, T_STOP)
+    spurs = tones.spur_powers(rfout, F_LO, F_IF, T_START, T_STOP)
+
+    assert spurs[0] == pytest.approx(upper_dbm, abs=0.01)
+    assert spurs[1] == pytest.approx(lower_dbm, abs=0.01)
+    assert tones.spur_rejection(powers, spurs) == pytest.approx(-26.0 - -58.0, abs=0.01)
+
+
+def test_spur_beyond_the_lo_is_refused(tmp_path):
+    time, value = mixer_output(-24.0, -27.0)
+    path = write_wrdata(tmp_path / "rfout.txt", time, value)
+
+    with pytest.raises(WaveformError, match="spur offset"):
+        tones.spur_powers(tones.read_wrdata(path), 1.5 * F_IF, F_IF, T_START, T_STOP)
+
+
 def test_header_and_column_selection(tmp_path):
     time, rfout = mixer_output(-24.0, -27.0)
     _, gate_p = waveform([(F_LO, 0.0)], offset=1.2, seed=2)
@@ -238,7 +266,7 @@ def test_post_upconv(tmp_path):
     printed = run_upconv(tmp_path)
     assert list(printed) == [
         "gain_db", "sideband_delta_db", "settle_db", "usb_db", "lsb_db",
-        "lo_leak_dbm", "lo_swing_p_v", "lo_swing_n_v",
+        "lo_leak_dbm", "spur_2if_dbc", "lo_swing_p_v", "lo_swing_n_v",
         "stage_balun", "stage_core", "stage_transformer", "stage_buffer"]
     assert printed["settle_db"] == pytest.approx(0.0, abs=0.01)
     assert printed["gain_db"] == pytest.approx(-2.0, abs=0.01)
@@ -289,8 +317,14 @@ def test_post_upconv_without_run_folder():
 
 
 def test_post_lo_leak(tmp_path):
+    # one IF period from 10 ns on the bench's grid, the sidebands unequal
     step = 1 / (40 * F_LO)
-    time, rfout = waveform([(F_LO, -33.5), (2 * F_LO, -50.0)], stop=1464 * step, step=step)
+    time, rfout = waveform([
+        (F_LO, -33.5),
+        (F_LO + F_IF, -26.0),
+        (F_LO - F_IF, -23.0),
+        (2 * F_LO, -50.0),
+    ], stop=110e-9, step=step)
     write_wrdata(tmp_path / "lo_leak.txt", time, rfout)
 
     result = run_post("aldex.post_lo_leak", tmp_path)
@@ -299,6 +333,20 @@ def test_post_lo_leak(tmp_path):
     printed = figures(result.stdout)
     assert printed["lo_out_dbm"] == pytest.approx(-33.5, abs=0.01)
     assert printed["isolation_db"] == pytest.approx(33.5, abs=0.01)
+    assert printed["gain_db"] == pytest.approx(-1.0, abs=0.01)
+
+
+def test_post_lo_leak_short_run(tmp_path):
+    # the 20 LO periods of a run with the IF at rest are not one IF period
+    step = 1 / (40 * F_LO)
+    time, rfout = waveform([(F_LO, -33.5)], stop=1464 * step, step=step)
+    write_wrdata(tmp_path / "lo_leak.txt", time, rfout)
+
+    result = run_post("aldex.post_lo_leak", tmp_path)
+
+    assert result.returncode != 0
+    assert "outside the data" in result.stderr
+    assert "isolation_db" not in result.stdout
 
 
 def test_post_lo_leak_missing_file(tmp_path):
