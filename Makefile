@@ -1,20 +1,33 @@
 PYTHON ?= python3
 CONFIG := signoff/aldex.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PACKAGES := build/python-packages.stamp
+CROSSINGS := ss_cold_plow,ss_hot_plow,ff_hot_lowvdd,ff_cold_phigh
+CROSSING_BENCHES := core_op balun_ac balun_loop cmfb_loop rf_k xfmr upconv
 
 .PHONY: upconv test signoff results crossings clean
 
 # Main job: the up-conversion bench at the typical corner
-upconv:
+upconv: $(PACKAGES)
 	signoff sim $(CONFIG) upconv --corner tt
 
-test:
+test: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+$(PACKAGES): requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+signoff: $(PACKAGES)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 results:
 	$(PYTHON) -m aldex.results build/signoff/aldex README.md
+
+# Each block's shortest bench at the crossings of the ranges, once, outside CI
+crossings: $(PACKAGES)
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings
 
 clean:
 	rm -rf build

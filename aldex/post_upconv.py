@@ -1,10 +1,11 @@
+import os
 import sys
 
 from aldex import tones
 
 WAVEFORM = "upconv.txt"
 STAGES = "stages.txt"
-F_LO = 2.44e9
+F_LO = float(os.environ.get("SIGNOFF_F_LO", 2.44e9))  # the deck's default
 F_IF = 10e6
 T_START = 100e-9
 T_STOP = 200e-9
@@ -21,7 +22,7 @@ IF_PIN, IF_GATES, PRIMARY, SECONDARY = range(4)  # in STAGES
 def stage_gains(path, rfout):
     """Voltage gain of each stage on the upper sideband, IF pin to RFOUT."""
     def amplitude(waveform, frequency):
-        return tones.tone_amplitude(waveform, frequency, T_START, T_STOP)
+        return tones.tone_amplitude(waveform, frequency, T_START, T_STOP, whole=F_IF)
 
     usb = F_LO + F_IF
     if_pin = amplitude(tones.read_wrdata(path, IF_PIN), F_IF)
@@ -52,8 +53,8 @@ def main():
         spurs = tones.spur_powers(rfout, F_LO, F_IF, T_START, T_STOP)
         gain = tones.conversion_gain(powers, P_IN_DBM)
         first = tones.conversion_gain(tones.sideband_powers(rfout, F_LO, F_IF, T_FIRST, T_START), P_IN_DBM)
-        swing_p = tones.tone_amplitude(gate_p, F_LO, T_START, T_STOP)
-        swing_n = tones.tone_amplitude(gate_n, F_LO, T_START, T_STOP)
+        swing_p = tones.tone_amplitude(gate_p, F_LO, T_START, T_STOP, whole=F_IF)
+        swing_n = tones.tone_amplitude(gate_n, F_LO, T_START, T_STOP, whole=F_IF)
         stages = stage_gains(tones.run_file(STAGES), rfout)
     except tones.WaveformError as error:
         print(f"post_upconv: {error}", file=sys.stderr)

@@ -141,17 +141,26 @@ def dbm_from_amplitude(amplitude, load_ohm=LOAD_OHM):
     return 10 * math.log10(power / 1e-3)
 
 
-def tone_amplitude(waveform, frequency, t_start, t_stop):
-    """Peak amplitude of one tone over a window of whole periods."""
-    samples, span = _window(waveform, t_start, t_stop, (frequency,))
+def tone_amplitude(waveform, frequency, t_start, t_stop, whole=None):
+    """Peak amplitude of one tone over a window of whole periods of `whole`.
+
+    By default the window holds whole periods of the tone itself.
+    """
+    samples, span = _window(waveform, t_start, t_stop, (whole or frequency,))
     return _amplitude(samples, span, frequency, waveform.source)
 
 
 def sideband_powers(waveform, f_lo, f_if, t_start, t_stop):
-    """Upper sideband, lower sideband and LO tone in dBm into 50 ohm."""
+    """Upper sideband, lower sideband and LO tone in dBm into 50 ohm.
+
+    The window must hold whole IF periods. The LO need not be coherent with it
+    (an LO at the band edge), because the three tones stand whole IF periods
+    apart and so do not leak into one another. Only their images at negative
+    frequency leak, by about 1/(pi f T) of each, under -60 dB here.
+    """
     if not 0 < f_if < f_lo:
         raise WaveformError(f"IF {f_if:.6g} Hz must be positive and below the LO {f_lo:.6g} Hz")
-    samples, span = _window(waveform, t_start, t_stop, (f_if, f_lo))
+    samples, span = _window(waveform, t_start, t_stop, (f_if,))
     return TonePowers(
         usb_dbm=dbm_from_amplitude(_amplitude(samples, span, f_lo + f_if, waveform.source)),
         lsb_dbm=dbm_from_amplitude(_amplitude(samples, span, f_lo - f_if, waveform.source)),
@@ -163,7 +172,7 @@ def spur_powers(waveform, f_lo, f_if, t_start, t_stop, order=2):
     """Tones at the LO plus and minus order times the IF, in dBm into 50 ohm."""
     if not 0 < order * f_if < f_lo:
         raise WaveformError(f"spur offset {order} x {f_if:.6g} Hz must be positive and below the LO")
-    samples, span = _window(waveform, t_start, t_stop, (f_if, f_lo))
+    samples, span = _window(waveform, t_start, t_stop, (f_if,))
     return tuple(
         dbm_from_amplitude(_amplitude(samples, span, f_lo + sign * order * f_if, waveform.source))
         for sign in (1, -1))
@@ -211,19 +220,25 @@ def _window(waveform, t_start, t_stop, frequencies):
             raise WaveformError(
                 f"{source}: the {span:.6g} s window holds {cycles:.6g} periods of "
                 f"{frequency:.6g} Hz, not a whole number")
-    return waveform.value[first:last], span
+    # The mean is taken out, because a DC level leaks into a tone that is not
+    # coherent with the window. It changes nothing for a coherent one.
+    samples = waveform.value[first:last]
+    return samples - samples.mean(), span
 
 
 def _amplitude(samples, span, frequency, source):
     count = len(samples)
-    bin_index = round(frequency * span)
-    if not 2 * bin_index < count:
+    cycles = frequency * span
+    if not 2 * cycles < count:
         raise WaveformError(
             f"{source}: {count} samples in the window cannot resolve {frequency:.6g} Hz, "
             "the time step is too coarse")
 
-    # The product is reduced modulo the length first, so the phase stays exact
-    # for long windows.
-    phase = (np.arange(count, dtype=np.int64) * bin_index) % count
-    kernel = np.exp(-2j * np.pi * phase / count)
+    # A whole number of cycles is reduced modulo the length first, so the phase
+    # stays exact for long windows.
+    if abs(cycles - round(cycles)) <= PERIOD_TOLERANCE:
+        phase = (np.arange(count, dtype=np.int64) * round(cycles)) % count / count
+    else:
+        phase = np.mod(np.arange(count) * (cycles / count), 1.0)
+    kernel = np.exp(-2j * np.pi * phase)
     return 2 * abs(samples @ kernel) / count

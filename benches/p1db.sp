@@ -27,6 +27,11 @@ RLOAD rfout 0 50
 XDUT vdd 0 ifp ifn lop lon rfout ibias pd aldex
 
 .save v(rfout)
+.save @m.xdut.xcore.xmal.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xmal.msky130_fd_pr__nfet_01v8_lvt[vds]
+.save @m.xdut.xcore.xmbl.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xmbl.msky130_fd_pr__nfet_01v8_lvt[vds]
+.save @m.xdut.xcore.xmcl.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xmcl.msky130_fd_pr__nfet_01v8_lvt[vds]
+.save @m.xdut.xcore.xmdl.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xmdl.msky130_fd_pr__nfet_01v8_lvt[vds]
+.save @m.xdut.xbalun.xm1p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbalun.xm1n.msky130_fd_pr__nfet_01v8[id]
 
 .control
 alterparam pif = -25
@@ -39,6 +44,25 @@ destroy all
 alterparam pif = -15
 reset
 tran 10p 200n 0 5p
+
+* HEADROOM AT -15 DBM: CORE TRIODE MARGIN AND STAGE 1 CURRENT
+let triode_a = @m.xdut.xcore.xmal.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xdut.xcore.xmal.msky130_fd_pr__nfet_01v8_lvt[vds]
+let triode_b = @m.xdut.xcore.xmbl.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xdut.xcore.xmbl.msky130_fd_pr__nfet_01v8_lvt[vds]
+let triode_c = @m.xdut.xcore.xmcl.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xdut.xcore.xmcl.msky130_fd_pr__nfet_01v8_lvt[vds]
+let triode_d = @m.xdut.xcore.xmdl.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xdut.xcore.xmdl.msky130_fd_pr__nfet_01v8_lvt[vds]
+meas tran tma min triode_a from=100n to=200n
+meas tran tmb min triode_b from=100n to=200n
+meas tran tmc min triode_c from=100n to=200n
+meas tran tmd min triode_d from=100n to=200n
+meas tran i1p min @m.xdut.xbalun.xm1p.msky130_fd_pr__nfet_01v8[id] from=100n to=200n
+meas tran i1n min @m.xdut.xbalun.xm1n.msky130_fd_pr__nfet_01v8[id] from=100n to=200n
+compose triode_all values $&tma $&tmb $&tmc $&tmd
+compose stage1_all values $&i1p $&i1n
+let triode_m15_mv = 1000*vecmin(triode_all)
+let stage1_min_m15_ma = 1000*vecmin(stage1_all)
+echo "triode_m15_mv = $&triode_m15_mv"
+echo "stage1_min_m15_ma = $&stage1_min_m15_ma"
+
 linearize v(rfout)
 wrdata p1db_m15.txt v(rfout)
 destroy all

@@ -17,7 +17,7 @@ XCBIAS GBIAS VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20  $ 0.8 pF
 * INPUT COUPLING
 XCINP INP GATEP sky130_fd_pr__cap_mim_m3_1 W=22 L=22  $ 1 pF, keeps 95 % of the LO at the gate
 XCINN INN GATEN sky130_fd_pr__cap_mim_m3_1 W=22 L=22
-XRBIASP GATEP GBIAS VSS sky130_fd_pr__res_high_po_0p35 L=20  $ 21 kOhm, high-pass corner at 8 MHz
+XRBIASP GATEP GBIAS VSS sky130_fd_pr__res_high_po_0p35 L=20  $ 22.8 kOhm, high-pass corner at 7 MHz
 XRBIASN GATEN GBIAS VSS sky130_fd_pr__res_high_po_0p35 L=20
 
 * PAIR

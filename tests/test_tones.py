@@ -92,6 +92,30 @@ def test_sideband_powers(tmp_path, usb_dbm, lsb_dbm):
     assert abs(powers.lo_dbm - -30.0) < 0.01
 
 
+@pytest.mark.parametrize("usb_dbm, lsb_dbm", [(-24.0, -27.0), (-27.0, -24.0)])
+def test_sideband_powers_lo_at_band_edge(tmp_path, usb_dbm, lsb_dbm):
+    # 247.35 LO periods in the window: the LO is not coherent with it
+    f_lo = 2.4735e9
+    time, value = waveform([
+        (f_lo + F_IF, usb_dbm),
+        (f_lo - F_IF, lsb_dbm),
+        (f_lo, -30.0),
+        (2 * f_lo, -38.0),
+    ], offset=0.9)
+    path = write_wrdata(tmp_path / "rfout.txt", time, value)
+    rfout = tones.read_wrdata(path)
+
+    powers = tones.sideband_powers(rfout, f_lo, F_IF, T_START, T_STOP)
+    swing = tones.tone_amplitude(rfout, f_lo, T_START, T_STOP, whole=F_IF)
+
+    assert abs(powers.usb_dbm - usb_dbm) < 0.02
+    assert abs(powers.lsb_dbm - lsb_dbm) < 0.02
+    assert abs(powers.lo_dbm - -30.0) < 0.05
+    assert swing == pytest.approx(peak_volts(-30.0), rel=0.01)
+    with pytest.raises(WaveformError, match="not a whole number"):
+        tones.tone_amplitude(rfout, f_lo, T_START, T_STOP)
+
+
 @pytest.mark.parametrize("upper_dbm, lower_dbm", [(-58.0, -64.0), (-64.0, -58.0)])
 def test_spur_rejection(tmp_path, upper_dbm, lower_dbm):
     time, value = waveform([
