@@ -5,7 +5,7 @@ PACKAGES := build/python-packages.stamp
 CROSSINGS := ss_cold_plow,ss_hot_plow,ff_hot_lowvdd,ff_cold_phigh
 CROSSING_BENCHES := core_op balun_ac balun_loop cmfb_loop rf_k xfmr upconv
 
-.PHONY: upconv test signoff results crossings clean
+.PHONY: upconv test layout signoff results crossings clean
 
 # Main job: the up-conversion bench at the typical corner
 upconv: $(PACKAGES)
@@ -19,7 +19,14 @@ $(PACKAGES): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-signoff: $(PACKAGES)
+# Drawn blocks, built by their Magic scripts under build/layout
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(wildcard layout/*.tcl)
+
+layout:
+	@for script in $(LAYOUTS); do echo "magic $$script"; $(MAGIC) $$script </dev/null || exit 1; done
+
+signoff: $(PACKAGES) layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 results:

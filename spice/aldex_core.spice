@@ -20,10 +20,7 @@ XRLP VLOB LGP VSS sky130_fd_pr__res_high_po_0p69 L=41  $ 20 kOhm, corner far bel
 XRLN VLOB LGN VSS sky130_fd_pr__res_high_po_0p69 L=41
 
 * PRIMARY TUNING AND DE-Q
-* The primary is tuned above the band centre, because the MIM moves it about 4 %
-* down at the slow corners (cap high), where the gain is least, and up at the
-* fast ones, which have gain to spare.
-XCT OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=20 L=20  $ 2.45 GHz at tt with the drain load
+XCT OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=20 L=20  $ 2.45 GHz at tt with the drain load, 2.34 and 2.55 GHz at the MIM corners
 XRQ OUTP OUTN VSS sky130_fd_pr__res_high_po_1p41 L=6.7  $ 1.8 kOhm, loaded Q near 7
 
 * OFFSET BUDGET
