@@ -72,3 +72,58 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The planned LO swing of 0.35 to 0.5 V takes the lower core devices out of triode near the LO peak, which a bias-point check does not see. A scratch bench of the core and bias block (not committed) showed it: with the first bias (82 mV on the middle node) and 0.2 V peak on the upper gates, the least VDSAT minus VDS over the cycle was -14 mV at tt and -90 mV at ss_cold.
      - The middle node was lowered to about 55 mV, the lower devices moved to the low-threshold nfet for more overdrive, and the LO swing at the upper gates was cut to 0.1 to 0.15 V. The triode margin is now taken as the least over the LO cycle with LO and IF applied.
      - core_triode_cycle (least over the LO cycle, every corner, both input common modes), lo_gate_swing
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit, with every block as transistors, was reviewed in the same way, from its netlists, benches and a clean sign-off run. Each finding keeps its identifier here, with what we changed and the row or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 30 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - serious
+     - The transformer primary had Q 12 as a winding, because each half was given the series resistance for Q 8 on its own. At Q 8 the gain at ss_hot, 0.25 V fell to -5.75 dB.
+     - Each half now has 3.83 ohm, so the 4 nH winding has 7.66 ohm. The secondary and every spiral were already Q 8 in the mode in which each is used.
+     - primary_q, secondary_q (xfmr, a winding driven alone with the other open)
+   * - L2
+     - serious
+     - No gain margin at the hot corner or at the top of the band.
+     - The primary's de-Q resistor went from 490 ohm to 1.8 kOhm, so the loaded Q is near 7 instead of 4, and the tuning MIM was reset for 2.45 GHz at tt. FILL_L2
+     - conversion_gain, conversion_gain_band (LO at 2.410 and 2.4735 GHz), primary_detune
+   * - L3
+     - serious
+     - The bias replicas were single small fingers, so their mismatch spread the gain by about 1 dB sigma and took some ss_cold samples out of triode.
+     - FILL_L3
+     - conversion_gain_mismatch, conversion_gain_mismatch_sigma (ss_hot), core_triode_mismatch (ss_cold), 16 samples each
+   * - L4
+     - serious
+     - The balun's even-order distortion made an LO tone and LO +/- 2 IF spurs that the isolation bench, run with the IF at rest, could not see.
+     - lo_leak now applies the -25 dBm IF and reads the LO tone over one whole IF period. FILL_L4
+     - lo_isolation (with the IF applied), spur_2if
+   * - L5
+     - moderate
+     - Headroom was checked at -25 dBm only.
+     - p1db prints the core's least triode margin over one IF period and stage 1's least current at -15 dBm. FILL_L5
+     - core_triode_m15, stage1_current_m15
+   * - L6
+     - moderate
+     - The core's inner RF nets carried no wire-load estimate.
+     - FILL_L6
+     - conversion_gain_core_extracted, balun_phase_error_50m_extracted, and every row of the whole circuit with the drawn blocks extracted
+   * - L7
+     - moderate
+     - Start-up was shown only from PD high, and the balun's cross-feedback can latch while stage 1 is starved.
+     - A supply ramp from 0 V over 1 us with PD low, starting from 0 V on every node. FILL_L7
+     - supply_startup
+   * - L8
+     - moderate
+     - The balun's common-mode loop had only a stability row of the project's own.
+     - Its phase margin is a locked row, and the project's own row was removed.
+     - balun_cm_loop_phase_margin
