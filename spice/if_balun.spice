@@ -12,27 +12,38 @@ XMHEAD VDDSW PDH VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=750 nf=25 ad=113.1 as=
 
 * REFERENCE MIRROR
 XMREF IREF IREF VDDSW VDDSW sky130_fd_pr__pfet_01v8 L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; L as the tail, 1:50 to the fixed tail
-XMREFCG CGBIAS IREF VDDSW VDDSW sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 10 uA into the gate replica
+XMREFCG CGBIAS IREF VDDSW VDDSW sky130_fd_pr__pfet_01v8 L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 50 uA into the gate replica
 XMREFERR NBIAS IREF VDDSW VDDSW sky130_fd_pr__pfet_01v8 L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 50 uA for the error amplifier tail
 
 * COMMON-GATE BIAS
-* The replica source sits on a supply divider, so the pin level does not follow
-* the resistor corner. The stage 1 current stays between 1.4 and 1.9 mA over the
-* corners at 0.3 V input common mode.
-XRPINTOP VDDSW PINREF VSS sky130_fd_pr__res_high_po_1p41 L=50.485 ; 11.9 k
-XRPINBOT PINREF VSS VSS sky130_fd_pr__res_high_po_1p41 L=9.219 ; 2.4 k, 0.3 V at PINREF
-XMREPCG CGBIAS CGBIAS PINREF VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; one narrow finger, W set in simulation for 1.5 mA a side at tt
-XCCG CGBIAS VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; 1 pF, holds the gates against the pin coupling and charges in 100 ns from 10 uA
+* The replica source sits on the input common mode, taken from the pins by
+* XRTAPP and XRTAPN. The stage 1 current then holds over input common mode, and
+* the gates follow half of a single-ended input, so both input devices carry the
+* signal in antiphase and their second-order products stay common mode. The
+* replica sees the same body effect as the input devices, which keeps the two
+* halves equal while the driven source moves against the substrate. CGBIAS has
+* no capacitor because the replica has to move the gates at the IF.
+XRTAPP IFP IFCM VSS sky130_fd_pr__res_high_po_1p41 L=3.14 ; 1 k each, the replica current lifts IFCM by 25 mV
+XRTAPN IFN IFCM VSS sky130_fd_pr__res_high_po_1p41 L=3.14
+XMREPCG CGBIAS CGBIAS IFCM VSS sky130_fd_pr__nfet_01v8 L=0.5 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 ; W set in simulation for 1.6 mA a side
 
 * STAGE 1
 XM1P MIDP CGBIAS IFP VSS sky130_fd_pr__nfet_01v8 L=0.5 W=160 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9 ; 1/gm near 65 ohm at 1.5 mA
 XM1N MIDN CGBIAS IFN VSS sky130_fd_pr__nfet_01v8 L=0.5 W=160 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
-XRDCP0 IFP VSS VSS sky130_fd_pr__res_high_po_5p73 L=6.306 ; two 430 ohm strips, 215 ohm with 1/gm matches 50 ohm
-XRDCP1 IFP VSS VSS sky130_fd_pr__res_high_po_5p73 L=6.306
-XRDCN0 IFN VSS VSS sky130_fd_pr__res_high_po_5p73 L=6.306
-XRDCN1 IFN VSS VSS sky130_fd_pr__res_high_po_5p73 L=6.306
-XM3P MIDP MIDP VDDSW VDDSW sky130_fd_pr__pfet_01v8 L=0.3 W=800 nf=32 ad=116 as=123.25 pd=809.28 ps=859.86 m=2 mult=2 ; about 1 V drop puts MID at 0.55 V (ss_cold) to 0.83 V
-XM3N MIDN MIDN VDDSW VDDSW sky130_fd_pr__pfet_01v8 L=0.3 W=800 nf=32 ad=116 as=123.25 pd=809.28 ps=859.86 m=2 mult=2
+XRDCP0 IFP VSS VSS sky130_fd_pr__res_high_po_5p73 L=5.78 ; five 400 ohm strips for matching, 80 ohm with the input devices matches 50 ohm
+XRDCP1 IFP VSS VSS sky130_fd_pr__res_high_po_5p73 L=5.78
+XRDCP2 IFP VSS VSS sky130_fd_pr__res_high_po_5p73 L=5.78
+XRDCP3 IFP VSS VSS sky130_fd_pr__res_high_po_5p73 L=5.78
+XRDCP4 IFP VSS VSS sky130_fd_pr__res_high_po_5p73 L=5.78
+XRDCN0 IFN VSS VSS sky130_fd_pr__res_high_po_5p73 L=5.78
+XRDCN1 IFN VSS VSS sky130_fd_pr__res_high_po_5p73 L=5.78
+XRDCN2 IFN VSS VSS sky130_fd_pr__res_high_po_5p73 L=5.78
+XRDCN3 IFN VSS VSS sky130_fd_pr__res_high_po_5p73 L=5.78
+XRDCN4 IFN VSS VSS sky130_fd_pr__res_high_po_5p73 L=5.78
+XM3P MIDP MIDP VDDSW VDDSW sky130_fd_pr__pfet_01v8 L=0.4 W=600 nf=20 ad=87 as=95.7 pd=605.8 ps=666.38 m=2 mult=2 ; MID at 0.54 V (ss_cold) to 0.76 V, area kept for matching
+XM3N MIDN MIDN VDDSW VDDSW sky130_fd_pr__pfet_01v8 L=0.4 W=600 nf=20 ad=87 as=95.7 pd=605.8 ps=666.38 m=2 mult=2
+XMBLEEDP MIDP IREF VDDSW VDDSW sky130_fd_pr__pfet_01v8 L=1 W=480 nf=24 ad=69.6 as=75.4 pd=486.96 ps=527.54 ; 0.6 mA of the stage 1 current, so the loads run lighter and stage 1 has a gain near 1.2
+XMBLEEDN MIDN IREF VDDSW VDDSW sky130_fd_pr__pfet_01v8 L=1 W=480 nf=24 ad=69.6 as=75.4 pd=486.96 ps=527.54
 
 * STAGE 2
 * The pair sits in its own n-well tied to TAIL, which removes its source
@@ -69,10 +80,8 @@ XRLN2 OUTN VSS VSS sky130_fd_pr__res_high_po_5p73 L=28.725
 XRLN3 OUTN VSS VSS sky130_fd_pr__res_high_po_5p73 L=28.725
 
 * CROSS-FEEDBACK
-* Each resistor also feeds its stage 2 gate forward to the output in phase. At
-* 2 k this alone would unbalance single-ended drive by 0.6 dB, and the common-mode
-* leak of the tail takes most of it back. At 1 k the outputs end up 0.7 dB and
-* 3 deg apart.
+* Stage 1 drives the two gates in antiphase, so the signal each resistor feeds
+* forward from its gate to the output leaves the outputs balanced.
 XRFP FBP MIDP VSS sky130_fd_pr__res_high_po_5p73 L=34.021 ; 2 k, loop gain near 0.1
 XRFN FBN MIDN VSS sky130_fd_pr__res_high_po_5p73 L=34.021
 
@@ -92,21 +101,25 @@ XMERRLR CMCTRL ERRMIR VDDSW VDDSW sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.
 XCCM CMCTRL VDDSW sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; 1 pF, with the tail gate sets the dominant pole
 
 * OFFSET BUDGET
-* Sigma of each pair's difference from the kit's mismatch models, and its
-* sensitivity at OUTP - OUTN, at tt, 0.30 V input common mode, VIFB 0.85 V.
+* Sigma of each pair's difference from the kit's mismatch models (300 sample
+* pairs at the operating point), and its sensitivity at OUTP - OUTN, at tt,
+* 0.30 V input common mode, VIFB 0.84 V.
 *
 * | Pair                   | Devices                    | Sensitivity | Sigma   | At outputs |
 * |------------------------|----------------------------|-------------|---------|------------|
-* | Common-gate pair       | XM1P, XM1N, 160/0.5        | 2.03 mV/mV  | 0.53 mV | 1.08 mV    |
-* | DC paths               | XRDC, 2 x 430 ohm a side   | 1.40 mV/%   | 0.47 %  | 0.65 mV    |
-* | Stage 1 loads          | XM3P, XM3N, 1600/0.3       | 5.16 mV/mV  | 0.38 mV | 1.95 mV    |
-* | Degeneration           | XRS, 10 x 112 ohm a side   | 1.52 mV/%   | 0.65 %  | 0.99 mV    |
-* | PMOS pair              | XM2P, XM2N, 4000/0.5 lvt   | 5.26 mV/mV  | 0.34 mV | 1.81 mV    |
-* | Output loads           | XRL, 4 x 1.7 k a side      | 5.34 mV/%   | 0.13 %  | 0.68 mV    |
-* | Cross-feedback         | XRFP, XRFN, 2 k            | 0.01 mV/%   | 0.23 %  | 0.00 mV    |
-* | Common-mode sense      | XRCMP, XRCMN, 4 k          | 0.00 mV/%   | 0.71 %  | 0.00 mV    |
-* | Total, root sum square |                            |             |         | 3.18 mV    |
+* | Common-gate pair       | XM1P, XM1N, 160/0.5        | 3.88 mV/mV  | 0.52 mV | 2.03 mV    |
+* | Replica taps           | XRTAPP, XRTAPN, 1 k        | 0.03 mV/%   | 1.86 %  | 0.06 mV    |
+* | DC paths               | XRDC, 5 x 400 ohm a side   | 4.08 mV/%   | 0.30 %  | 1.21 mV    |
+* | Stage 1 loads          | XM3P, XM3N, 1200/0.4       | 5.42 mV/mV  | 0.34 mV | 1.85 mV    |
+* | Stage 1 bleeds         | XMBLEEDP, XMBLEEDN, 480/1  | 2.31 mV/mV  | 0.35 mV | 0.81 mV    |
+* | Degeneration           | XRS, 10 x 112 ohm a side   | 1.62 mV/%   | 0.65 %  | 1.05 mV    |
+* | PMOS pair              | XM2P, XM2N, 4000/0.5 lvt   | 5.61 mV/mV  | 0.30 mV | 1.69 mV    |
+* | Output loads           | XRL, 4 x 1.7 k a side      | 5.64 mV/%   | 0.12 %  | 0.68 mV    |
+* | Cross-feedback         | XRFP, XRFN, 2 k            | 0.04 mV/%   | 0.21 %  | 0.01 mV    |
+* | Common-mode sense      | XRCMP, XRCMN, 4 k          | 0.00 mV/%   | 0.66 %  | 0.00 mV    |
+* | Total, root sum square |                            |             |         | 3.76 mV    |
 *
-* The stage 1 loads and the PMOS pair exceed 1.5 mV because stage 1 has a gain
-* of only 0.8, so the stage 2 input offsets see nearly the full balun gain.
+* The common-gate pair, the stage 1 loads and the PMOS pair exceed 1.5 mV at a
+* balun gain of 5.6. Referred to the IFP pin the total is 0.67 mV, and only
+* larger devices or less gain would bring those lines down.
 .ends if_balun
