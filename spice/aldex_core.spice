@@ -21,7 +21,7 @@ XRLN VLOB LGN VSS sky130_fd_pr__res_high_po_0p69 L=41
 
 * PRIMARY TUNING AND DE-Q
 XCT OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=20 L=20  $ 2.45 GHz at tt with the drain load, 2.34 and 2.55 GHz at the MIM corners
-XRQ OUTP OUTN VSS sky130_fd_pr__res_high_po_1p41 L=6.7  $ 1.8 kOhm, loaded Q near 7
+XRQ OUTP OUTN VSS sky130_fd_pr__res_high_po_5p73 L=10.3  $ 650 ohm, loaded Q near 5
 
 * OFFSET BUDGET
 * A mismatch within a pair that shares a drain leaks LO to the primary as an
