@@ -30,7 +30,7 @@ signoff: $(PACKAGES) layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 results:
-	$(PYTHON) -m aldex.results build/signoff/aldex README.md
+	$(PYTHON) -m aldex.results README.md build/signoff/aldex build/signoff/aldex_core build/signoff/if_balun
 
 # Each block's shortest bench at the crossings of the ranges, once, outside CI
 crossings: $(PACKAGES)

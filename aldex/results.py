@@ -1,3 +1,4 @@
+import csv
 import json
 import re
 import sys
@@ -12,8 +13,12 @@ def run_line(run_folder):
     report_path = run_folder / "report.json"
     report = json.loads(report_path.read_text())
     when = datetime.fromtimestamp(report_path.stat().st_mtime, timezone.utc)
-    return (f"From `signoff run signoff/aldex.toml` (signoff {report['version']}, "
-            f"{when:%Y-%m-%d %H:%M} UTC), verdict {report['verdict']}, schematic netlists.")
+    with open(run_folder / "spec" / "values.csv", newline="") as file:
+        netlists = sorted({row["netlist"] for row in csv.DictReader(file)})
+    if not netlists:
+        raise SystemExit(f"{run_folder}/spec/values.csv has no rows")
+    return (f"From `signoff run signoff/{report['name']}.toml` (signoff {report['version']}, "
+            f"{when:%Y-%m-%d %H:%M} UTC), verdict {report['verdict']}, netlists: {', '.join(netlists)}.")
 
 
 def results_table(run_folder):
@@ -53,12 +58,12 @@ def replace_block(text, name, body):
 
 
 def main(argv):
-    if len(argv) != 3:
-        raise SystemExit("usage: python3 -m aldex.results RUN_FOLDER README")
-    run_folder, readme = Path(argv[1]), Path(argv[2])
+    if len(argv) < 3:
+        raise SystemExit("usage: python3 -m aldex.results README RUN_FOLDER [RUN_FOLDER ...]")
+    readme, run_folders = Path(argv[1]), [Path(folder) for folder in argv[2:]]
     text = readme.read_text()
-    text = replace_block(text, "results", results_table(run_folder))
-    text = replace_block(text, "stages", stage_table(run_folder))
+    text = replace_block(text, "results", "\n\n".join(results_table(folder) for folder in run_folders))
+    text = replace_block(text, "stages", stage_table(run_folders[0]))
     readme.write_text(text)
 
 

@@ -33,6 +33,18 @@ LO and RF buffers
 - **LO ringing.** A de-Q resistor across the tank left a 0.12 V ring at the sixth LO harmonic on the core's gates. The de-Q is one resistor a side to VDD.
 - **Output match.** The RF drain spiral is 7 nH, not the 4 nH first placed in the top level, for the match to 50 ohm.
 
+Repairs after the review of the first whole circuit
+----------------------------------------------------
+
+- **Gain lost to the primary's Q.** With each primary half given 3.83 ohm, so that the winding is Q 8, the weaker sideband at ss_hot, 0.25 V fell from -4.77 to -5.75 dB, and the top of the band to -6.68 dB (upconv, schematic). The primary's de-Q resistor had halved the tank's impedance on top of that. Removing it gave +5.5 dB at ss_hot but +9.4 dB at ff_cold, 0.35 V, which leaves too little isolation, and it took the primary's MIM-corner detuning to 2.5 dB.
+- **Tuning the primary above the band.** Tuning the primary 1.5 % high, so that the cap-high corners sit nearer the band, gained only 0.5 dB at ss_hot and pushed ff_cold's detuning past the project's 1.5 dB row (primary_detune, 2.35 dB). The tank is centred again (2.45 GHz at tt).
+- **Stage 1 made the even-order distortion.** At ss_cold, 0.35 V, with the LO at rest, the IFP pin carried HD2 at -37 dBc and the IF gates -27 dBc with 4.6 mV of rectified DC (scratch deck), so stage 1 made it: the diode load's curvature added to the input device's. The common-gate gates now follow the input common mode through a replica whose source sits on the pins' midpoint. With single-ended drive both input devices then carry the signal in antiphase, and their second-order products stay common mode. The LO +/- 2 IF spur went from 26.6 to 34.2 dB under the sideband to 45.9 to 49.4 dB (upconv, schematic).
+- **Input match with gates that track.** The input devices add no common-mode conductance once their gates follow the input, so the 215 ohm DC paths left a return loss of 9.8 to 14 dB (balun_ac). The DC paths are now 80 ohm a side (five 400 ohm strips, for matching). The pins now take 1.2 to 1.5 mA of DC current from the driver.
+- **Replica unbalance from body effect.** A 10 uA replica with a 1 pF capacitor on its gate left the two stage 1 currents unequal and HD2 near -39 dBc, because the driven source moves against the substrate. A 50 uA replica with no capacitor follows the IF and brought HD2 to about -48 dBc.
+- **Stage 2 lost gain with a smaller load.** A narrower stage 1 load (2 x 400/0.6 um) dropped the stage 1 output to 0.61 V at ss_hot, the PMOS pair's output conductance doubled, and stage 2's gain fell from 4.8 to 3.8. The load keeps its area, and a bleed pair supplies 0.6 mA of the stage 1 current.
+- **Headroom at -15 dBm.** With 100 ohm DC paths XM1N kept only 45 mV of saturation margin at the -15 dBm peak (ss_cold, 1.71 V, 0.35 V, scratch deck). At 80 ohm it keeps 71 mV.
+- **The balun's gain no longer follows the input common mode** (5.5 to 6.2 over the corners, within 0.1 dB between 0.25 and 0.35 V). With the extra balun gain the primary's de-Q went back down to 650 ohm, which puts the weaker sideband at -1.3 dB at ss_hot and 8.3 dB at ff_cold (upconv, schematic, before the bias repairs and the layout).
+
 Benches
 -------
 

@@ -17,7 +17,7 @@ ALDEX is a double-balanced dual-gate direct up-conversion mixer for the transmit
 
 ## Results
 
-The table is made by `make results` from the last whole `signoff run signoff/aldex.toml`. Every figure is from the schematic: no block is drawn yet. It shows the worst figure of each row over the corners (tt; ss at 1.71 V and -40 C; ss at 1.71 V and 85 C; ff at 1.89 V and -40 C, the last three with the resistor and MIM corners), the input common modes and, for the isolation row, 16 fixed-seed mismatch samples at each.
+The tables are made by `make results` from the last whole run of each configuration. `signoff/aldex.toml` holds every row of the whole circuit, with the drawn core and balun simulated from their extracted layouts and the other blocks from their schematics; `signoff/aldex_core.toml` and `signoff/if_balun.toml` check each drawn block (DRC, LVS and one row on that block extracted). Each table gives the worst figure of each row over the corners (tt; ss at 1.71 V and -40 C; ss at 1.71 V and 85 C; ff at 1.89 V and -40 C, the last three with the resistor and MIM corners), the input common modes and, for the rows with samples, 16 fixed-seed mismatch samples at each. The Status column says whether the figure came from the schematic or the extracted layout.
 
 <!-- results:begin -->
 From `signoff run signoff/aldex.toml` (signoff 1.6c, 2026-12-20 18:09 UTC), verdict OPEN, schematic netlists.
@@ -62,7 +62,7 @@ Rows that are not met yet, or whose part is not built, stand in `signoff/pending
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V |
-| IFP, IFN | input | baseband, 50 ohm each, DC-coupled, common mode 0.25 to 0.35 V; for single-ended drive IFN is terminated with 50 ohm at the common mode |
+| IFP, IFN | input | baseband, 50 ohm each, DC-coupled, common mode 0.25 to 0.35 V; for single-ended drive IFN is terminated with 50 ohm at the common mode. Each pin draws 1.2 to 1.5 mA of DC current from its source |
 | LOP, LON | input | LO at 2.44 GHz, 0 dBm from 100 ohm differential, AC-coupled on chip |
 | RFOUT | output | single-ended 50 ohm, 2.40 to 2.4835 GHz, AC-coupled |
 | IBIAS | input | 50 uA sourced into the pin |
@@ -94,18 +94,21 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 |---|---|
 | `make upconv` | the up-conversion bench at the typical corner; prints the conversion gain (`gain_db`) and the supply power (`power_mw`) |
 | `make test` | the tests of the measurement code (`python3 -m pytest -q tests`) |
-| `make signoff` | the whole sign-off run, every bench at every corner |
-| `make results` | rewrites the tables above from the last whole run |
+| `make layout` | builds the drawn blocks from their Magic scripts under `build/layout` |
+| `make signoff` | the layouts, then a whole sign-off run of every configuration in `signoff/` |
+| `make results` | rewrites the tables above from the last whole runs |
+| `make crossings` | each block's shortest benches at the crossings of the ranges beyond the sign-off corners, once, outside CI (`benches/crossings.toml`) |
 
-CI (`.ci/run`) installs the Python packages, runs `make test` and then `signoff run signoff/aldex.toml`, prints `signoff/pending`, and fails on SIGNOFF FAIL or ERROR.
+`make upconv` and `make test` install the Python packages of `requirements.txt` first. CI (`.ci/run`) runs `make test` and `make layout`, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails on a verdict other than SIGNOFF PASS or OPEN.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block, and the top level `aldex.spice` with the spirals, the transformer and the wire loads |
+| layout/ | one Magic script for each drawn block (aldex_core, if_balun) |
 | benches/ | ngspice decks, one a bench |
 | aldex/ | tone extraction, the compression fit and the benches' post scripts |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | tests of the measurement code, their inputs and the planted faults |
-| doc/ | the design review table and the design notes |
+| doc/ | the design review table, the design notes, the layout pictures and their script |
