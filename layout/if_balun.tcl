@@ -207,8 +207,11 @@ proc padoffset {cell} {
     return $top
 }
 
-proc padrow {name side} {
-    return [lindex [pads $name $side] 0 2]
+# top end height of a resistor cell about its origin
+proc endoffset {cell} {
+    set top -1e9
+    foreach r [rects $cell xpolycontact] {set top [expr {max($top, ([lindex $r 1] + [lindex $r 3]) / 2.0)}]}
+    return $top
 }
 
 # resistor strip ends: {x ytop ybottom} for each strip, left to right
@@ -345,7 +348,6 @@ set pitch 27.66 ;      # row to row, 25 um fingers and a 1 um space between ring
 set welldrop 4.0 ;     # ring centre lines of different wells
 set gap 3.0 ;          # ring centre lines of a well and the substrate
 
-set tailnames {XMTAILF XMTAILC}
 set bleedtop {BLEED_DL BLEED_P1 BLEED_N1 BLEED_DR}
 set bleedbottom {BLEED_DL2 BLEED_N2 BLEED_P2 BLEED_DR2}
 set bleedcells [list $bleed_dummy $bleed $bleed $bleed_dummy]
@@ -390,7 +392,6 @@ row $y4 $pair2left $row4 $pair2cells
 row $y5 $pair2left $row5 $pair2cells
 
 # output loads, feedback and sense resistors
-set rlh [lindex [fixedbox $rl] 3]
 set rfh [lindex [fixedbox $rf] 3]
 set yr2 [expr {$y5 - $ringhalf - $gap - $rfh}]
 set rlw [halfwidth $rl]
@@ -409,10 +410,7 @@ set row1 {PAIR1_DL PAIR1_P1 PAIR1_N1 PAIR1_N2 PAIR1_P2 PAIR1_P3 PAIR1_N3 PAIR1_N
 set pair1half [expr {[rowwidth $pair1cells] / 2.0}]
 row $yn1 [expr {-$pair1half}] $row1 $pair1cells
 foreach {name cell side} [list XRDC $rdc -1 XRTAP $rtap 1] {
-    place $name $cell 0 0
-    set lift [expr {($ifp + $ifn) / 2.0 - [lindex [ends $name] 0 1]}]
-    select cell $name
-    delete
+    set lift [expr {($ifp + $ifn) / 2.0 - [endoffset $cell]}]
     place $name $cell [expr {$side * ($pair1half + 3.0 + [halfwidth $cell])}] $lift
 }
 set repcgx [expr {[lindex [ring XRTAP] 2] + 2.0 + [halfwidth $repcg]}]
@@ -490,6 +488,7 @@ foreach yrow [list $y1 $y2] suffix {1 2} bleeds [list $bleedtop $bleedbottom] {
     }
     gatebar $tf top
     gatebar $tc bottom
+    # bleeds as a cross quad: P N in the first row, N P in the second
     lassign $bleeds dl pa pb dr
     if {$suffix == 2} {lassign $bleeds dl pb pa dr}
     foreach name [list $dl $pa $pb $dr] {
@@ -518,7 +517,7 @@ foreach yrow [list $y1 $y2] suffix {1 2} bleeds [list $bleedtop $bleedbottom] {
     track [expr {$yrow + $padtop}] [lindex [ring $tf] 0] [expr {$suffix == 1 ? [lindex [ring XMREF] 2] : $xiref}]
     track [expr {$yrow - $padtop}] [lindex [ring $tc] 0] [lindex [ring $tc] 2]
     track [expr {$yrow + $midp_bleed}] $xmidp [lindex [ring $dr] 0] 0.6
-    track [expr {$yrow + $midn_bleed}] $xmidn [lindex [ring $dr] 0] 0.6
+    track [expr {$yrow + $midn_bleed}] $xmidp [lindex [ring $dr] 0] 0.6
 
     foreach x $xvddsw {
         drop $x [expr {$yrow + $vddsw_a}]
@@ -594,10 +593,11 @@ via via3 $xcmctrl $cmctrl_d
 set midp_load 1.0
 set midn_load -3.0
 foreach name $loadnames {ringtap $name [expr {$y3 + $vddsw_a}]}
-# Pads of a 0.4 um gate are under the metal1 minimum area on their own, so
-# the unused side gets a bar as well.
 dummy LOAD_DL
 dummy LOAD_DR
+
+# A lone pad of a 0.4 um gate is under the metal1 minimum area, so the
+# unused side of every load unit gets a bar as well.
 foreach name [list LOAD_DL LOAD_DR] {bar $name bottom}
 foreach name [lrange $loadnames 1 end-1] {
     tap $name [evens $name] [expr {$y3 + $vddsw_a}]
@@ -723,7 +723,9 @@ via via1 $fpx [expr {$fptop + 0.5}]
 via via1 $fnx [expr {$fntop - 0.5}]
 via via1 $fpx [expr {$fpbottom - 0.5}]
 via via1 $fnx [expr {$fnbottom + 0.5}]
-track [expr {$fptop + 0.5}] $fpx $xmidp
+# The P track runs on past its trunk to the N trunk, so both sides carry the
+# same length of wire. The sense and bleed tracks below do the same.
+track [expr {$fptop + 0.5}] $fpx $xmidn
 track [expr {$fntop - 0.5}] $fnx $xmidn
 drop $xmidp [expr {$fptop + 0.5}]
 drop $xmidn [expr {$fntop - 0.5}]
@@ -739,7 +741,7 @@ via via1 $cpx [expr {$cptop + 0.5}]
 via via1 $cnx [expr {$cntop - 0.5}]
 via via1 $cpx $cpbottom
 via via1 $cnx $cnbottom
-track [expr {$cptop + 0.5}] $cpx $xoutp
+track [expr {$cptop + 0.5}] $cpx $xoutn
 track [expr {$cntop - 0.5}] $cnx $xoutn
 drop $xoutp [expr {$cptop + 0.5}]
 drop $xoutn [expr {$cntop - 0.5}]
@@ -803,7 +805,7 @@ set cmi [lindex $top_pads 0 2]
 set vifb [lindex $bottom_pads 0 2]
 set k 0
 foreach p $top_pads q $bottom_pads {
-    # finger k belongs to the drain stripe between fingers 2j and 2j+1
+    # fingers 2j and 2j + 1 share drain j, so the gates follow the drain pattern
     set j [expr {($k / 2) % 4}]
     if {$j == 0 || $j == 3} {
         via via1 [expr {([lindex $p 0] + [lindex $p 1]) / 2.0}] $cmi
