@@ -24,21 +24,32 @@ RLON lons lon 50
 RLOAD rfout 0 50
 XDUT vdd 0 ifp ifn lop lon rfout ibias pd aldex
 
+* PROBES OF THE CORE DEVICES
+.include probes.spice
+XPAL xdut.ifgp xdut.xcore.ma probe_core_lower
+XPBL xdut.ifgn xdut.xcore.mb probe_core_lower
+XPCL xdut.ifgp xdut.xcore.mc probe_core_lower
+XPDL xdut.ifgn xdut.xcore.md probe_core_lower
+XPAU xdut.xcore.lgp xdut.prip xdut.xcore.ma probe_core_upper
+XPBU xdut.xcore.lgn xdut.prip xdut.xcore.mb probe_core_upper
+XPCU xdut.xcore.lgn xdut.prin xdut.xcore.mc probe_core_upper
+XPDU xdut.xcore.lgp xdut.prin xdut.xcore.md probe_core_upper
+
 .control
 op
-let triode_a = @m.xdut.xcore.xmal.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xdut.xcore.xmal.msky130_fd_pr__nfet_01v8_lvt[vds]
-let triode_b = @m.xdut.xcore.xmbl.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xdut.xcore.xmbl.msky130_fd_pr__nfet_01v8_lvt[vds]
-let triode_c = @m.xdut.xcore.xmcl.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xdut.xcore.xmcl.msky130_fd_pr__nfet_01v8_lvt[vds]
-let triode_d = @m.xdut.xcore.xmdl.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xdut.xcore.xmdl.msky130_fd_pr__nfet_01v8_lvt[vds]
-let sat_a = @m.xdut.xcore.xmau.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmau.msky130_fd_pr__nfet_01v8[vdsat]
-let sat_b = @m.xdut.xcore.xmbu.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmbu.msky130_fd_pr__nfet_01v8[vdsat]
-let sat_c = @m.xdut.xcore.xmcu.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmcu.msky130_fd_pr__nfet_01v8[vdsat]
-let sat_d = @m.xdut.xcore.xmdu.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmdu.msky130_fd_pr__nfet_01v8[vdsat]
+let triode_a = @m.xpal.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xpal.xm.msky130_fd_pr__nfet_01v8_lvt[vds]
+let triode_b = @m.xpbl.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xpbl.xm.msky130_fd_pr__nfet_01v8_lvt[vds]
+let triode_c = @m.xpcl.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xpcl.xm.msky130_fd_pr__nfet_01v8_lvt[vds]
+let triode_d = @m.xpdl.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xpdl.xm.msky130_fd_pr__nfet_01v8_lvt[vds]
+let sat_a = @m.xpau.xm.msky130_fd_pr__nfet_01v8[vds] - @m.xpau.xm.msky130_fd_pr__nfet_01v8[vdsat]
+let sat_b = @m.xpbu.xm.msky130_fd_pr__nfet_01v8[vds] - @m.xpbu.xm.msky130_fd_pr__nfet_01v8[vdsat]
+let sat_c = @m.xpcu.xm.msky130_fd_pr__nfet_01v8[vds] - @m.xpcu.xm.msky130_fd_pr__nfet_01v8[vdsat]
+let sat_d = @m.xpdu.xm.msky130_fd_pr__nfet_01v8[vds] - @m.xpdu.xm.msky130_fd_pr__nfet_01v8[vdsat]
 compose triode_all values $&triode_a $&triode_b $&triode_c $&triode_d
 compose sat_all values $&sat_a $&sat_b $&sat_c $&sat_d
 let triode_bias_mv = 1000*vecmin(triode_all)
 let sat_bias_mv = 1000*vecmin(sat_all)
-let core_ma = 1000*(@m.xdut.xcore.xmau.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xmbu.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xmcu.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xmdu.msky130_fd_pr__nfet_01v8[id])
+let core_ma = 1000*(@m.xpau.xm.msky130_fd_pr__nfet_01v8[id] + @m.xpbu.xm.msky130_fd_pr__nfet_01v8[id] + @m.xpcu.xm.msky130_fd_pr__nfet_01v8[id] + @m.xpdu.xm.msky130_fd_pr__nfet_01v8[id])
 let supply_ma = -1000*i(vdd)
 let if_gate_cm = (v(xdut.ifgp) + v(xdut.ifgn))/2
 let if_gate_offset_mv = 1000*(v(xdut.ifgp) - v(xdut.ifgn))

@@ -26,11 +26,18 @@ RLON lons lon 50
 RLOAD rfout 0 50
 XDUT vdd 0 ifp ifn lop lon rfout ibias pd aldex
 
+* PROBES OF THE CORE DEVICES
+.include probes.spice
+XPAL xdut.ifgp xdut.xcore.ma probe_core_lower
+XPBL xdut.ifgn xdut.xcore.mb probe_core_lower
+XPCL xdut.ifgp xdut.xcore.mc probe_core_lower
+XPDL xdut.ifgn xdut.xcore.md probe_core_lower
+
 .save v(rfout)
-.save @m.xdut.xcore.xmal.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xmal.msky130_fd_pr__nfet_01v8_lvt[vds]
-.save @m.xdut.xcore.xmbl.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xmbl.msky130_fd_pr__nfet_01v8_lvt[vds]
-.save @m.xdut.xcore.xmcl.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xmcl.msky130_fd_pr__nfet_01v8_lvt[vds]
-.save @m.xdut.xcore.xmdl.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xmdl.msky130_fd_pr__nfet_01v8_lvt[vds]
+.save @m.xpal.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpal.xm.msky130_fd_pr__nfet_01v8_lvt[vds]
+.save @m.xpbl.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpbl.xm.msky130_fd_pr__nfet_01v8_lvt[vds]
+.save @m.xpcl.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpcl.xm.msky130_fd_pr__nfet_01v8_lvt[vds]
+.save @m.xpdl.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpdl.xm.msky130_fd_pr__nfet_01v8_lvt[vds]
 
 * The step, 1/(40 f_lo), puts the window of one IF period from 10 ns on the
 * sample grid.
@@ -38,10 +45,10 @@ XDUT vdd 0 ifp ifn lop lon rfout ibias pd aldex
 tran 10.245901639p 110n 0 5.1229508197p
 
 * CORE TRIODE MARGIN OVER THE WINDOW
-let triode_a = @m.xdut.xcore.xmal.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xdut.xcore.xmal.msky130_fd_pr__nfet_01v8_lvt[vds]
-let triode_b = @m.xdut.xcore.xmbl.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xdut.xcore.xmbl.msky130_fd_pr__nfet_01v8_lvt[vds]
-let triode_c = @m.xdut.xcore.xmcl.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xdut.xcore.xmcl.msky130_fd_pr__nfet_01v8_lvt[vds]
-let triode_d = @m.xdut.xcore.xmdl.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xdut.xcore.xmdl.msky130_fd_pr__nfet_01v8_lvt[vds]
+let triode_a = @m.xpal.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xpal.xm.msky130_fd_pr__nfet_01v8_lvt[vds]
+let triode_b = @m.xpbl.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xpbl.xm.msky130_fd_pr__nfet_01v8_lvt[vds]
+let triode_c = @m.xpcl.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xpcl.xm.msky130_fd_pr__nfet_01v8_lvt[vds]
+let triode_d = @m.xpdl.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xpdl.xm.msky130_fd_pr__nfet_01v8_lvt[vds]
 meas tran tma min triode_a from=10n to=110n
 meas tran tmb min triode_b from=10n to=110n
 meas tran tmc min triode_c from=10n to=110n

@@ -26,12 +26,21 @@ RLON lons lon 50
 RLOAD rfout 0 50
 XDUT vdd 0 ifp ifn lop lon rfout ibias pd aldex
 
+* PROBES OF THE CORE DEVICES
+.include probes.spice
+XPAL xdut.ifgp xdut.xcore.ma probe_core_lower
+XPBL xdut.ifgn xdut.xcore.mb probe_core_lower
+XPCL xdut.ifgp xdut.xcore.mc probe_core_lower
+XPDL xdut.ifgn xdut.xcore.md probe_core_lower
+XP1P xdut.xbalun.cgbias xdut.xbalun.midp ifp probe_stage1
+XP1N xdut.xbalun.cgbias xdut.xbalun.midn ifn probe_stage1
+
 .save v(rfout)
-.save @m.xdut.xcore.xmal.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xmal.msky130_fd_pr__nfet_01v8_lvt[vds]
-.save @m.xdut.xcore.xmbl.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xmbl.msky130_fd_pr__nfet_01v8_lvt[vds]
-.save @m.xdut.xcore.xmcl.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xmcl.msky130_fd_pr__nfet_01v8_lvt[vds]
-.save @m.xdut.xcore.xmdl.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xmdl.msky130_fd_pr__nfet_01v8_lvt[vds]
-.save @m.xdut.xbalun.xm1p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbalun.xm1n.msky130_fd_pr__nfet_01v8[id]
+.save @m.xpal.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpal.xm.msky130_fd_pr__nfet_01v8_lvt[vds]
+.save @m.xpbl.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpbl.xm.msky130_fd_pr__nfet_01v8_lvt[vds]
+.save @m.xpcl.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpcl.xm.msky130_fd_pr__nfet_01v8_lvt[vds]
+.save @m.xpdl.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpdl.xm.msky130_fd_pr__nfet_01v8_lvt[vds]
+.save @m.xp1p.xm.msky130_fd_pr__nfet_01v8[id] @m.xp1n.xm.msky130_fd_pr__nfet_01v8[id]
 
 .control
 alterparam pif = -25
@@ -46,16 +55,16 @@ reset
 tran 10p 200n 0 5p
 
 * HEADROOM AT -15 DBM: CORE TRIODE MARGIN AND STAGE 1 CURRENT
-let triode_a = @m.xdut.xcore.xmal.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xdut.xcore.xmal.msky130_fd_pr__nfet_01v8_lvt[vds]
-let triode_b = @m.xdut.xcore.xmbl.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xdut.xcore.xmbl.msky130_fd_pr__nfet_01v8_lvt[vds]
-let triode_c = @m.xdut.xcore.xmcl.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xdut.xcore.xmcl.msky130_fd_pr__nfet_01v8_lvt[vds]
-let triode_d = @m.xdut.xcore.xmdl.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xdut.xcore.xmdl.msky130_fd_pr__nfet_01v8_lvt[vds]
+let triode_a = @m.xpal.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xpal.xm.msky130_fd_pr__nfet_01v8_lvt[vds]
+let triode_b = @m.xpbl.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xpbl.xm.msky130_fd_pr__nfet_01v8_lvt[vds]
+let triode_c = @m.xpcl.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xpcl.xm.msky130_fd_pr__nfet_01v8_lvt[vds]
+let triode_d = @m.xpdl.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xpdl.xm.msky130_fd_pr__nfet_01v8_lvt[vds]
 meas tran tma min triode_a from=100n to=200n
 meas tran tmb min triode_b from=100n to=200n
 meas tran tmc min triode_c from=100n to=200n
 meas tran tmd min triode_d from=100n to=200n
-meas tran i1p min @m.xdut.xbalun.xm1p.msky130_fd_pr__nfet_01v8[id] from=100n to=200n
-meas tran i1n min @m.xdut.xbalun.xm1n.msky130_fd_pr__nfet_01v8[id] from=100n to=200n
+meas tran i1p min @m.xp1p.xm.msky130_fd_pr__nfet_01v8[id] from=100n to=200n
+meas tran i1n min @m.xp1n.xm.msky130_fd_pr__nfet_01v8[id] from=100n to=200n
 compose triode_all values $&tma $&tmb $&tmc $&tmd
 compose stage1_all values $&i1p $&i1n
 let triode_m15_mv = 1000*vecmin(triode_all)

@@ -27,16 +27,27 @@ RLON lons lon 50
 RLOAD rfout 0 50
 XDUT vdd 0 ifp ifn lop lon rfout ibias pd aldex
 
+* PROBES OF THE CORE DEVICES
+.include probes.spice
+XPAL xdut.ifgp xdut.xcore.ma probe_core_lower
+XPBL xdut.ifgn xdut.xcore.mb probe_core_lower
+XPCL xdut.ifgp xdut.xcore.mc probe_core_lower
+XPDL xdut.ifgn xdut.xcore.md probe_core_lower
+XPAU xdut.xcore.lgp xdut.prip xdut.xcore.ma probe_core_upper
+XPBU xdut.xcore.lgn xdut.prip xdut.xcore.mb probe_core_upper
+XPCU xdut.xcore.lgn xdut.prin xdut.xcore.mc probe_core_upper
+XPDU xdut.xcore.lgp xdut.prin xdut.xcore.md probe_core_upper
+
 .save v(vdd) v(rfout) v(xdut.xcore.lgp) v(xdut.xcore.lgn) i(vdd)
 .save v(ifp) v(xdut.ifgp) v(xdut.ifgn) v(xdut.prip) v(xdut.prin) v(xdut.sech)
-.save @m.xdut.xcore.xmal.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xmal.msky130_fd_pr__nfet_01v8_lvt[vds]
-.save @m.xdut.xcore.xmbl.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xmbl.msky130_fd_pr__nfet_01v8_lvt[vds]
-.save @m.xdut.xcore.xmcl.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xmcl.msky130_fd_pr__nfet_01v8_lvt[vds]
-.save @m.xdut.xcore.xmdl.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xmdl.msky130_fd_pr__nfet_01v8_lvt[vds]
-.save @m.xdut.xcore.xmau.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xmau.msky130_fd_pr__nfet_01v8[vds]
-.save @m.xdut.xcore.xmbu.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xmbu.msky130_fd_pr__nfet_01v8[vds]
-.save @m.xdut.xcore.xmcu.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xmcu.msky130_fd_pr__nfet_01v8[vds]
-.save @m.xdut.xcore.xmdu.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xmdu.msky130_fd_pr__nfet_01v8[vds]
+.save @m.xpal.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpal.xm.msky130_fd_pr__nfet_01v8_lvt[vds]
+.save @m.xpbl.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpbl.xm.msky130_fd_pr__nfet_01v8_lvt[vds]
+.save @m.xpcl.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpcl.xm.msky130_fd_pr__nfet_01v8_lvt[vds]
+.save @m.xpdl.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpdl.xm.msky130_fd_pr__nfet_01v8_lvt[vds]
+.save @m.xpau.xm.msky130_fd_pr__nfet_01v8[vdsat] @m.xpau.xm.msky130_fd_pr__nfet_01v8[vds]
+.save @m.xpbu.xm.msky130_fd_pr__nfet_01v8[vdsat] @m.xpbu.xm.msky130_fd_pr__nfet_01v8[vds]
+.save @m.xpcu.xm.msky130_fd_pr__nfet_01v8[vdsat] @m.xpcu.xm.msky130_fd_pr__nfet_01v8[vds]
+.save @m.xpdu.xm.msky130_fd_pr__nfet_01v8[vdsat] @m.xpdu.xm.msky130_fd_pr__nfet_01v8[vds]
 
 .control
 tran 10p 200n 0 5p
@@ -51,14 +62,14 @@ echo "power_mw = $&power_mw"
 echo "settle_supply_pct = $&settle_supply_pct"
 
 * CORE REGIONS OVER THE LO CYCLE
-let triode_a = @m.xdut.xcore.xmal.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xdut.xcore.xmal.msky130_fd_pr__nfet_01v8_lvt[vds]
-let triode_b = @m.xdut.xcore.xmbl.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xdut.xcore.xmbl.msky130_fd_pr__nfet_01v8_lvt[vds]
-let triode_c = @m.xdut.xcore.xmcl.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xdut.xcore.xmcl.msky130_fd_pr__nfet_01v8_lvt[vds]
-let triode_d = @m.xdut.xcore.xmdl.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xdut.xcore.xmdl.msky130_fd_pr__nfet_01v8_lvt[vds]
-let sat_a = @m.xdut.xcore.xmau.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmau.msky130_fd_pr__nfet_01v8[vdsat]
-let sat_b = @m.xdut.xcore.xmbu.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmbu.msky130_fd_pr__nfet_01v8[vdsat]
-let sat_c = @m.xdut.xcore.xmcu.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmcu.msky130_fd_pr__nfet_01v8[vdsat]
-let sat_d = @m.xdut.xcore.xmdu.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmdu.msky130_fd_pr__nfet_01v8[vdsat]
+let triode_a = @m.xpal.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xpal.xm.msky130_fd_pr__nfet_01v8_lvt[vds]
+let triode_b = @m.xpbl.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xpbl.xm.msky130_fd_pr__nfet_01v8_lvt[vds]
+let triode_c = @m.xpcl.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xpcl.xm.msky130_fd_pr__nfet_01v8_lvt[vds]
+let triode_d = @m.xpdl.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xpdl.xm.msky130_fd_pr__nfet_01v8_lvt[vds]
+let sat_a = @m.xpau.xm.msky130_fd_pr__nfet_01v8[vds] - @m.xpau.xm.msky130_fd_pr__nfet_01v8[vdsat]
+let sat_b = @m.xpbu.xm.msky130_fd_pr__nfet_01v8[vds] - @m.xpbu.xm.msky130_fd_pr__nfet_01v8[vdsat]
+let sat_c = @m.xpcu.xm.msky130_fd_pr__nfet_01v8[vds] - @m.xpcu.xm.msky130_fd_pr__nfet_01v8[vdsat]
+let sat_d = @m.xpdu.xm.msky130_fd_pr__nfet_01v8[vds] - @m.xpdu.xm.msky130_fd_pr__nfet_01v8[vdsat]
 meas tran tma min triode_a from=100n to=200n
 meas tran tmb min triode_b from=100n to=200n
 meas tran tmc min triode_c from=100n to=200n

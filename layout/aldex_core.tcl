@@ -14,11 +14,11 @@ set upper_l 0.15
 set upper_nf 8
 set lo_cap_w 22             ;# XCLP, XCLN
 set lo_cap_l 22
-set tune_cap_w 20           ;# XCT
-set tune_cap_l 20
+set tune_cap_w 19.2         ;# XCT
+set tune_cap_l 19.2
 set bias_res_l 41           ;# XRLP, XRLN
 set bias_res_strips 3       ;# odd, so the two ends lie on opposite sides
-set deq_res_l 6.7           ;# XRQ
+set deq_res_l 1.75          ;# XRQ
 
 # FLOORPLAN (um)
 set upper_y 9.0             ;# centre line of the two upper groups

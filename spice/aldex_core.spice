@@ -2,7 +2,7 @@
 .subckt aldex_core OUTP OUTN IFP IFN LOP LON VLOB VSS
 
 * CELL A (IF+, LO+) AND CELL B (IF-, LO-) INTO OUTP
-XMAL MA IFP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9  $ long for matching; 0.58 mA at 0.32 V overdrive, 59 mV drain at tt
+XMAL MA IFP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9  $ long for matching; 0.51 mA and 50 mV drain at tt
 XMAU OUTP LGP MA VSS sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ short for fT; same finger density as the bias replica
 XMBL MB IFN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 XMBU OUTP LGN MB VSS sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
@@ -20,8 +20,8 @@ XRLP VLOB LGP VSS sky130_fd_pr__res_high_po_0p69 L=41  $ 20 kOhm, corner far bel
 XRLN VLOB LGN VSS sky130_fd_pr__res_high_po_0p69 L=41
 
 * PRIMARY TUNING AND DE-Q
-XCT OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=20 L=20  $ 2.45 GHz at tt with the drain load, 2.34 and 2.55 GHz at the MIM corners
-XRQ OUTP OUTN VSS sky130_fd_pr__res_high_po_5p73 L=10.3  $ 650 ohm, loaded Q near 5
+XCT OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=19.2 L=19.2  $ 2.45 GHz at tt with the drain load, 2.34 and 2.55 GHz at the MIM corners
+XRQ OUTP OUTN VSS sky130_fd_pr__res_high_po_1p41 L=1.75  $ 650 ohm, loaded Q near 5
 
 * OFFSET BUDGET
 * A mismatch within a pair that shares a drain leaks LO to the primary as an
