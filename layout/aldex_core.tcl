@@ -235,6 +235,14 @@ dict for {net y} $lower_track {
     hwire m2 $y [lindex $stripes 2] [lindex $stripes end-2]
 }
 
+# The benches probe the middle nodes, so they keep their names when the layout
+# does not match (labelled, no port)
+dict for {net y} $lower_track {
+    set x [lindex $stripes 2]
+    box values [expr {$x - 0.14}]um [expr {$y - 0.14}]um [expr {$x + 0.14}]um [expr {$y + 0.14}]um
+    label $net c m2
+}
+
 # IFP on the top pads, IFN on the bottom ones, each leaving at its own end
 set if_exit [expr {[lindex $stripes 0] - 0.17}]
 set ifn_exit [expr {-$if_exit}]
