@@ -45,6 +45,16 @@ Repairs after the review of the first whole circuit
 - **Headroom at -15 dBm.** With 100 ohm DC paths XM1N kept only 45 mV of saturation margin at the -15 dBm peak (ss_cold, 1.71 V, 0.35 V, scratch deck). At 80 ohm it keeps 71 mV.
 - **The balun's gain no longer follows the input common mode** (5.5 to 6.2 over the corners, within 0.1 dB between 0.25 and 0.35 V). With the extra balun gain the primary's de-Q went back down to 650 ohm, which puts the weaker sideband at -1.3 dB at ss_hot and 8.3 dB at ff_cold (upconv, schematic, before the bias repairs and the layout).
 
+Layout and extraction
+---------------------
+
+- **Primary detuned by the drawn core.** With the core extracted, the primary's resonance fell from 2.45 to 2.38 GHz at tt (xfmr), because the drains and XCT's plates carry about 70 fF of wiring each. XCT went from 20 to 19.2 um a side, which puts it back at 2.45 GHz (extracted core).
+- **De-Q resistor too wide for its slot.** At 650 ohm the de-Q resistor was first a 5.73 um strip, which does not fit between the upper groups and the MIM row. It is a 1.41 um strip, 1.75 um long, mostly contact head.
+- **Benches could not read the extracted core.** The core's operating-region figures read VDSAT from the schematic's devices (@m.xdut.xcore.xmal...), which the per-finger extracted netlist does not have, so every run failed. The benches now read copies of the devices (benches/probes.spice) driven by the voltages on the nets of the ones they copy. Under mismatch a copy carries its own threshold draw, not the copied device's.
+- **Layout fault voided by a lost net name.** With the planted layout fault the layout no longer matches, the extracted middle nodes lose their names, and the probes' controlling nets floated, so the operating point failed and the fault was not caught. The core's layout labels MA to MD (and LGP, LGN) in its top cell.
+- **The extracted balun is too slow for the whole circuit.** The balun extracts finger by finger, about a thousand devices, and one upconv run with it took more than 10 minutes (against about 35 s on the schematic). The whole-circuit configuration therefore simulates the extracted core with the balun's schematic, and the balun's extracted row runs in its own configuration. Merging the balun's fingers in an extraction of our own is the way to bring it into the whole circuit.
+- **Runs by hand differ from signoff's.** Running a bench's run.sp by hand with ngspice gave 0.58 mA a core cell, where signoff's run of the same file gives 0.51 mA, because signoff's ngspice starts in another compatibility mode. Every figure here is from signoff's runs.
+
 Benches
 -------
 
