@@ -7,17 +7,20 @@ XNI1 PDB PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2
 XPI2 PDH PDB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ drives the balun header gate
 XNI2 PDH PDB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* REFERENCE AND NFET MIRRORS
-XN0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ 50 uA at 0.25 V overdrive
+* NFET MIRRORS
+* The mirror error lands in the core current and the LO swing, and it falls as 1/L at a
+* fixed current, so the mirrors are long rather than wide.
+XN0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ 50 uA at 0.27 V overdrive
 XNS IBIAS PDH VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ sinks the bench current in power-down
-XN1 IBAL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ 50 uA out of the balun
-XN2 PG IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ 50 uA into the pfet mirror
+XN1 IBAL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ 50 uA out of the balun
+XN2 PG IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 m=2 mult=2  $ 100 uA, charges the pfet gates in 0.2 us at wake-up
 
-* PFET MIRRORS
-XP0 PG PG VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ 50 uA at 0.3 V overdrive
+* PFET MIRRORS, 40/2 UNITS AT 50 UA
+XP0 PG PG VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 m=2 mult=2
 XPS PG PDB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ holds the mirror off in power-down
-XP3 VIFB PG VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ 50 uA into a replica of one finger in eight
-XP4 VLOB PG VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XP3 VLOB PG VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 m=15 mult=15  $ 0.75 mA into the replica stack
+XP4 VIFB PG VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XP5 CG PG VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * OVERDRIVE-TRACKING REFERENCE FOR THE LO AND RF BUFFERS
 * XVI copies the core's lower device at a low current density, so the drop
@@ -25,19 +28,30 @@ XP4 VLOB PG VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=20.58
 * then rises where mobility falls, and the core's conversion gain holds over
 * temperature. The LO tank de-Q and XVR are the same resistor type, so the
 * resistor corner cancels in the swing.
-XVI GB VIFB VX VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=40 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74  $ wide, so its own overdrive is small
-XVR VX VSS VSS sky130_fd_pr__res_high_po_2p85 L=40  $ 4.7 kOhm, 50 uA at tt
-XGP2 GB GB VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-XP1 ILO GB VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ 50 uA at tt into the LO buffer
-XP2 IRF GB VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ 50 uA at tt into the RF buffer
+XVI GB VIFB VX VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=40 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 m=2 mult=2  $ wide, so its own overdrive is small
+XVR0 VX VSS VSS sky130_fd_pr__res_high_po_2p85 L=40  $ two 4.7 kOhm strips, 100 uA at tt
+XVR1 VX VSS VSS sky130_fd_pr__res_high_po_2p85 L=40
+XGP2 GB GB VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 m=2 mult=2  $ 80/2 units; a lower VSG leaves XVI in saturation at ss_hot
+XP1 ILO GB VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9  $ 50 uA at tt into the LO buffer; the LO swing follows it 1:1
+XP2 IRF GB VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9  $ 50 uA at tt into the RF buffer
 
-* REPLICA DUAL-GATE CELL, ONE FINGER OF EACH CORE DEVICE
-XRL RM VIFB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRU VIFB VLOB RM VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* REPLICA STACK AT 50 UA A FINGER
+* XRU sets VLOB and XRL sets VIFB, each from many core fingers. An offset of
+* XRU against the core's uppers then moves the core current by about 1 % a
+* millivolt, and its middle node by a third of the offset.
+XRU VLOB VLOB RM VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=15 mult=15
+XRL RM VIFB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=16 mult=16  $ XRU's 0.75 mA and XCA's 50 uA
 
-* UPPER-GATE BIAS: VGS OF AN UPPER FINGER PLUS THE MIDDLE-NODE TARGET
-XVU VLOB VLOB VS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRM VS VSS VSS sky130_fd_pr__res_high_po_2p85 L=5.1  $ 700 ohm, 35 mV middle node at 50 uA
+* MIDDLE-NODE LOOP
+* XCA is a common-gate stage from RM to VIFB, so RM settles where XCA's VGS
+* equals XCB's, at the 35 mV across XRM. VIFB moves six times as far as RM,
+* so the pair is large and matched, and XP4 and XP5 match.
+XCA VIFB CG RM VSS sky130_fd_pr__nfet_01v8 L=2 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+XCB CG CG VM VSS sky130_fd_pr__nfet_01v8 L=2 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+XRM0 VM VMH VSS sky130_fd_pr__res_high_po_2p85 L=4.75  $ four 700 ohm strips, two in series twice; 35 mV at 50 uA
+XRM1 VMH VSS VSS sky130_fd_pr__res_high_po_2p85 L=4.75
+XRM2 VM VMH VSS sky130_fd_pr__res_high_po_2p85 L=4.75
+XRM3 VMH VSS VSS sky130_fd_pr__res_high_po_2p85 L=4.75
 
 * POWER-DOWN CLAMPS
 XNF VIFB PDH VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
