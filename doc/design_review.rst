@@ -95,32 +95,32 @@ The first whole circuit, with every block as transistors, was reviewed in the sa
    * - L2
      - serious
      - No gain margin at the hot corner or at the top of the band.
-     - The primary's de-Q resistor went from 490 ohm to 1.8 kOhm, so the loaded Q is near 7 instead of 4, and the tuning MIM was reset for 2.45 GHz at tt. FILL_L2
+     - The primary's de-Q resistor went from 490 ohm to 1.8 kOhm, so the loaded Q is near 7 instead of 4, and the tuning MIM was reset for 2.45 GHz at tt. With the balun's higher and flatter gain (L4) the de-Q came back to 650 ohm, so the loaded Q is near 5. The tank stays centred, because tuning it high to favour the cap-high corners gained only 0.5 dB and detuned ff_cold by 2.35 dB. The weaker sideband at ss_hot, 0.25 V is -1.74 dB with the core extracted (upconv).
      - conversion_gain, conversion_gain_band (LO at 2.410 and 2.4735 GHz), primary_detune
    * - L3
      - serious
      - The bias replicas were single small fingers, so their mismatch spread the gain by about 1 dB sigma and took some ss_cold samples out of triode.
-     - FILL_L3
+     - The replica stack uses many core-density fingers, and a loop of a matched common-gate pair sets the middle node against a resistor drop, in place of two small VGS subtracted. The triode margin's sigma fell from 26 to 5.4 mV at ss_cold. The gain's sigma is 0.63 dB at ss_hot against the 0.3 dB target, so that row is listed as unmet.
      - conversion_gain_mismatch, conversion_gain_mismatch_sigma (ss_hot), core_triode_mismatch (ss_cold), 16 samples each
    * - L4
      - serious
      - The balun's even-order distortion made an LO tone and LO +/- 2 IF spurs that the isolation bench, run with the IF at rest, could not see.
-     - lo_leak now applies the -25 dBm IF and reads the LO tone over one whole IF period. FILL_L4
+     - lo_leak now applies the -25 dBm IF and reads the LO tone over one whole IF period. Stage 1's gates now follow the input common mode through a replica, so with single-ended drive both input devices carry the signal in antiphase and their second-order products stay common mode. The spur went from 27 to 34 dB under the sideband to 46 to 49 dB.
      - lo_isolation (with the IF applied), spur_2if
    * - L5
      - moderate
      - Headroom was checked at -25 dBm only.
-     - p1db prints the core's least triode margin over one IF period and stage 1's least current at -15 dBm. FILL_L5
+     - p1db prints the core's least triode margin over one IF period and stage 1's least current at -15 dBm. A negative margin would be listed in the pending file with its figure.
      - core_triode_m15, stage1_current_m15
    * - L6
      - moderate
      - The core's inner RF nets carried no wire-load estimate.
-     - FILL_L6
+     - The core and the balun are drawn in Magic and pass DRC and LVS. The whole-circuit rows run on the extracted core, and the tuning MIM was reset after extraction. The balun's extracted netlist is too slow for the whole circuit's transient runs, so its extracted row runs in its own configuration, and the whole-circuit rows on it are listed as pending.
      - conversion_gain_core_extracted, balun_phase_error_50m_extracted, and every row of the whole circuit with the drawn blocks extracted
    * - L7
      - moderate
      - Start-up was shown only from PD high, and the balun's cross-feedback can latch while stage 1 is starved.
-     - A supply ramp from 0 V over 1 us with PD low, starting from 0 V on every node. FILL_L7
+     - A supply ramp from 0 V over 1 us with PD low, starting from 0 V on every node. The gain settles within 1 dB 86 ns after the supply reaches 1.71 V at ss_cold (supply_ramp).
      - supply_startup
    * - L8
      - moderate
