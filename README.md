@@ -57,6 +57,14 @@ From `signoff run signoff/aldex.toml` (signoff 1.6c, 2026-12-20 18:09 UTC), verd
 
 Rows that are not met yet, or whose part is not built, stand in `signoff/pending` with their reason. CI prints that list.
 
+## Layout
+
+The core and the balun are drawn in Magic by one script each (`layout/aldex_core.tcl`, `layout/if_balun.tcl`) from the kit's device generators, wired by explicit paths. The core's four IF devices share one common-centroid row (A B C D D C B A A B C D D C B A, dummies at the ends), and its LO devices sit in two mirrored groups, one a drain, so that the LO and output routes are symmetric. The balun's input pair, stage 2 pair, loads, bleeds and resistor strips are interleaved in common centroid with dummies. Both pass DRC (KLayout and Magic) and LVS in their own configurations. The pictures are made by `doc/layout_png.py` from the GDS that `make layout` writes.
+
+![aldex_core](doc/aldex_core.png)
+
+![if_balun](doc/if_balun.png)
+
 ## Ports
 
 | Port | Direction | Function |
