@@ -43,15 +43,20 @@ def wakeup_time(ends, amplitudes, t_edge, settled_windows, limit_db):
     return ends[outside[-1]] - t_edge
 
 
+def settling_ns(waveform_name, t_edge):
+    """Settling of the LO-rate output tone after an edge, from a run's waveform."""
+    rfout = tones.read_wrdata(tones.run_file(waveform_name))
+    ends, amplitudes = envelope(rfout, F_LO, WINDOW_PERIODS)
+    return 1e9 * wakeup_time(ends, amplitudes, t_edge, SETTLED_WINDOWS, LIMIT_DB)
+
+
 def main():
     try:
-        rfout = tones.read_wrdata(tones.run_file(WAVEFORM))
-        ends, amplitudes = envelope(rfout, F_LO, WINDOW_PERIODS)
-        wakeup = wakeup_time(ends, amplitudes, PD_FALL, SETTLED_WINDOWS, LIMIT_DB)
+        wakeup_ns = settling_ns(WAVEFORM, PD_FALL)
     except tones.WaveformError as error:
         print(f"post_power_down: {error}", file=sys.stderr)
         return 1
-    print(f"wakeup_ns = {wakeup * 1e9:.2f}")
+    print(f"wakeup_ns = {wakeup_ns:.2f}")
     return 0
 
 

@@ -2,10 +2,9 @@ import os
 import sys
 
 from aldex import tones
-from aldex.post_power_down import LIMIT_DB, SETTLED_WINDOWS, WINDOW_PERIODS, envelope, wakeup_time
+from aldex.post_power_down import settling_ns
 
 WAVEFORM = "supply_ramp.txt"
-F_LO = 2.44e9
 RAMP_NS = 1000.0  # 0 V to the corner's supply, in the deck
 VDD_MIN = 1.71  # the lowest supply of the specification
 
@@ -24,14 +23,11 @@ def main():
         print("post_supply_ramp: SIGNOFF_VDD is not set to a number", file=sys.stderr)
         return 1
     try:
-        t_edge = ramp_crossing(vdd)
-        rfout = tones.read_wrdata(tones.run_file(WAVEFORM))
-        ends, amplitudes = envelope(rfout, F_LO, WINDOW_PERIODS)
-        startup = wakeup_time(ends, amplitudes, t_edge, SETTLED_WINDOWS, LIMIT_DB)
+        startup_ns = settling_ns(WAVEFORM, ramp_crossing(vdd))
     except tones.WaveformError as error:
         print(f"post_supply_ramp: {error}", file=sys.stderr)
         return 1
-    print(f"startup_ns = {startup * 1e9:.2f}")
+    print(f"startup_ns = {startup_ns:.2f}")
     return 0
 
 
