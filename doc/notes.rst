@@ -45,6 +45,15 @@ Repairs after the review of the first whole circuit
 - **Headroom at -15 dBm.** With 100 ohm DC paths XM1N kept only 45 mV of saturation margin at the -15 dBm peak (ss_cold, 1.71 V, 0.35 V, scratch deck). At 80 ohm it keeps 71 mV.
 - **The balun's gain no longer follows the input common mode** (5.5 to 6.2 over the corners, within 0.1 dB between 0.25 and 0.35 V). With the extra balun gain the primary's de-Q went back down to 650 ohm, which puts the weaker sideband at -1.3 dB at ss_hot and 8.3 dB at ff_cold (upconv, schematic, before the bias repairs and the layout).
 
+Gain spread from mismatch (three attempts)
+-------------------------------------------
+
+The review's target for the conversion gain's sigma from mismatch is 0.3 dB. It is still missed, and the row stands in the pending list.
+
+- **First circuit.** Single small replica fingers. lo_leak with 16 samples at tt gave a gain sigma of 0.82 dB (0.25 V) and 0.90 dB (0.35 V), and a triode-margin sigma of 26 mV (schematic).
+- **Replicas from many core fingers.** The replica stack became 16 fingers of each core device at the core's density, with XVU a whole core upper device and the mirrors long. This was an intermediate step on the way to the third attempt, and we did not keep its figures.
+- **Middle-node loop.** A matched common-gate pair sets the replica's middle node against a resistor drop, so no reference subtracts two small VGS, and the replicas are 15 and 16 core fingers. lo_leak with 16 samples gives a gain sigma of 0.63 dB at ss_hot and 0.90 dB at ss_cold, and the triode margin's sigma fell to 5.4 mV, least 6.5 mV at ss_cold (core extracted, balun schematic). What remains is the core's own mismatch, the balun's offset and gain, and the buffers' currents.
+
 Layout and extraction
 ---------------------
 
