@@ -54,6 +54,16 @@ The review's target for the conversion gain's sigma from mismatch is 0.3 dB. It 
 - **Replicas from many core fingers.** The replica stack became 16 fingers of each core device at the core's density, with XVU a whole core upper device and the mirrors long. This was an intermediate step on the way to the third attempt, and we did not keep its figures.
 - **Middle-node loop.** A matched common-gate pair sets the replica's middle node against a resistor drop, so no reference subtracts two small VGS, and the replicas are 15 and 16 core fingers. lo_leak with 16 samples gives a gain sigma of 0.63 dB at ss_hot and 0.90 dB at ss_cold, and the triode margin's sigma fell to 5.4 mV, least 6.5 mV at ss_cold (core extracted, balun schematic). What remains is the core's own mismatch, the balun's offset and gain, and the buffers' currents.
 
+Crossings
+---------
+
+The crossings were run once with `make crossings` (core_op, rf_k, xfmr and upconv at ss at -40 C and at 85 C with the passives low, ff at 85 C and 1.71 V, ff at -40 C with the passives high), on the schematic, before the balun's stage 1, the bias replicas and the primary's final de-Q were changed. They have not been run again on the final circuit, so the crossings stay in the pending list. What that run showed:
+
+- Every block kept working. The least conversion gain was -2.3 dB at 2.44 GHz and -3.6 dB at the band's ends, both at ff at 85 C and 1.71 V, 0.25 V, against the -6 dB limit.
+- The least core triode margin over the LO cycle was 11 mV (ff at -40 C, passives high, 0.35 V), and rf_k's least K was 2.5.
+- The LO +/- 2 IF spur was 25.8 dB under the sideband at ss at -40 C with the passives low. The balun's repair (46 to 49 dB at the sign-off corners) came after this run.
+- The primary's detuning was 1.76 dB at ss at 85 C with the passives low, where the project's row (1.5 dB) runs at the sign-off corners only, and the sideband balance was 0.56 dB there (a stretch row).
+
 Layout and extraction
 ---------------------
 
