@@ -51,8 +51,8 @@ Gain spread from mismatch (three attempts)
 The review's target for the conversion gain's sigma from mismatch is 0.3 dB. It is still missed, and the row stands in the pending list.
 
 - **First circuit.** Single small replica fingers. lo_leak with 16 samples at tt gave a gain sigma of 0.82 dB (0.25 V) and 0.90 dB (0.35 V), and a triode-margin sigma of 26 mV (schematic).
-- **Replicas from many core fingers.** The replica stack became 16 fingers of each core device at the core's density, with XVU a whole core upper device and the mirrors long. This was an intermediate step on the way to the third attempt, and we did not keep its figures.
-- **Middle-node loop.** A matched common-gate pair sets the replica's middle node against a resistor drop, so no reference subtracts two small VGS, and the replicas are 15 and 16 core fingers. lo_leak with 16 samples gives a gain sigma of 0.63 dB at ss_hot and 0.90 dB at ss_cold, and the triode margin's sigma fell to 5.4 mV, least 6.5 mV at ss_cold (core extracted, balun schematic). What remains is the core's own mismatch, the balun's offset and gain, and the buffers' currents.
+- **Replicas from many core fingers.** The replica stack became 16 fingers of each core device at the core's density, with XVU a whole core upper device and the mirrors long. The middle-node target was still XVU's VGS less the upper replica's, so at ss_cold, 0.35 V the least triode margin was 2.1 mV with 8 mV sigma, 6.6 mV of it from XVU alone (scratch runs with signoff's .spiceinit, 16 samples, schematic). Replicas drawn as single wide devices also moved the core current by -1.7 % at ss_cold and +7 % at ff_cold, because the kit scales the corner shift by total width, so the replicas are m copies of one finger.
+- **Middle-node loop.** A matched common-gate pair sets the replica's middle node against a resistor drop, so no reference subtracts two small VGS, and the replicas are 15 and 16 core fingers. lo_leak with 16 samples gives a gain sigma of 0.63 dB at ss_hot and 0.90 dB at ss_cold, and the triode margin's sigma fell to 5.4 mV, least 6.5 mV at ss_cold (core extracted, balun schematic). With mismatch kept in one block at a time (ss_hot, 0.25 V, 48 samples, schematic) the gain's sigma splits as bias 0.09 dB, core 0.05, balun 0.15, LO buffer 0.16 and RF buffer 0.42, 0.49 dB in all. The RF buffer's bias replica, a single 5/0.15 um finger, dominates. A scratch run with eight times its area brought the total to about 0.29 dB, so that is the next change.
 
 Crossings
 ---------
