@@ -5,10 +5,10 @@ PACKAGES := build/python-packages.stamp
 CROSSINGS := ss_cold_plow,ss_hot_plow,ff_hot_lowvdd,ff_cold_phigh
 CROSSING_BENCHES := core_op balun_ac balun_loop cmfb_loop rf_k xfmr upconv
 
-.PHONY: upconv test layout signoff results crossings clean
+.PHONY: upconv test layout extract signoff results crossings clean
 
 # Main job: the up-conversion bench at the typical corner
-upconv: $(PACKAGES)
+upconv: $(PACKAGES) extract
 	signoff sim $(CONFIG) upconv --corner tt
 
 test: $(PACKAGES)
@@ -26,14 +26,25 @@ LAYOUTS := $(wildcard layout/*.tcl)
 layout:
 	@for script in $(LAYOUTS); do echo "magic $$script"; $(MAGIC) $$script </dev/null || exit 1; done
 
-signoff: $(PACKAGES) layout
+# The drawn blocks as the whole circuit simulates them: Magic's netlists from
+# `signoff extract`, with each device's fingers joined (aldex/merge_fingers.py)
+DRAWN := aldex_core if_balun
+
+# Each block's own configuration, which names no extracted netlist, gives Magic's
+extract: layout
+	@for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	mkdir -p build/merged
+	@for cell in $(DRAWN); do \
+	    $(PYTHON) -m aldex.merge_fingers build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
+
+signoff: $(PACKAGES) extract
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 results:
 	$(PYTHON) -m aldex.results README.md build/signoff/aldex build/signoff/aldex_core build/signoff/if_balun
 
 # Each block's shortest bench at the crossings of the ranges, once, outside CI
-crossings: $(PACKAGES)
+crossings: $(PACKAGES) extract
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings
 
 clean:

@@ -5,8 +5,8 @@ from aldex.compression import CompressionError, fit_compression
 
 F_LO = 2.44e9
 F_IF = 10e6
-T_START = 100e-9
-T_STOP = 200e-9
+T_START = 10e-9  # one IF period after 10 ns of settling, as in lo_leak
+T_STOP = 110e-9
 
 # waveform, available input power in dBm, printed name
 SWEEP = [

@@ -6,7 +6,7 @@ from aldex import tones
 
 WAVEFORM = "power_down.txt"
 F_LO = 2.44e9
-PD_FALL = 200e-9  # start of the PD edge in the deck
+PD_FALL = 100e-9  # start of the PD edge in the deck
 WINDOW_PERIODS = 10
 SETTLED_WINDOWS = 10  # the last windows, taken as the final gain
 LIMIT_DB = 1.0

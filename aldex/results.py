@@ -2,6 +2,7 @@ import csv
 import json
 import re
 import sys
+import tomllib
 from datetime import datetime, timezone
 from pathlib import Path
 
@@ -18,13 +19,62 @@ def run_line(run_folder):
     if not netlists:
         raise SystemExit(f"{run_folder}/spec/values.csv has no rows")
     return (f"From `signoff run signoff/{report['name']}.toml` (signoff {report['version']}, "
-            f"{when:%Y-%m-%d %H:%M} UTC), verdict {report['verdict']}, netlists: {', '.join(netlists)}.")
+            f"{when:%Y-%m-%d %H:%M} UTC), verdict {report['verdict']}; signoff labels the rows "
+            f"{', '.join(netlists)}. The Netlists column names the blocks that each row's bench "
+            f"simulated from their extracted layout; every other block is its schematic.")
+
+
+def spec_rows(config_path):
+    """Each [[spec]] row of a configuration and of the files that it includes: about -> figure."""
+    rows, pending = {}, [Path(config_path)]
+    while pending:
+        path = pending.pop()
+        config = tomllib.loads(path.read_text())
+        include = config.get("include", [])
+        pending.extend(Path(name) for name in ([include] if isinstance(include, str) else include))
+        for row in config.get("spec", []):
+            rows[row.get("about", row["name"])] = row["figure"]
+    return rows
+
+
+def extracted_blocks(run_folder, bench):
+    """The blocks that a bench's first run simulated from their extracted netlists."""
+    extracted = {path.name[:-len(".spice")] for path in (run_folder / "netlists").glob("*.spice")
+                 if not path.name.endswith(".schematic.spice")}
+    folders = sorted((run_folder / "spec" / bench).glob("*/cells.spice"))
+    if not folders:
+        return None
+    cells = re.findall(r"^\.subckt\s+(\S+)", folders[0].read_text(), re.MULTILINE | re.IGNORECASE)
+    return sorted(cell for cell in set(cells) if cell in extracted)
+
+
+def with_netlists(table, run_folder, config_path):
+    """signoff's table with a column naming the extracted blocks behind each row."""
+    rows = spec_rows(config_path)
+    lines = table.splitlines()
+    out = [lines[0].rstrip() + " Netlists |", lines[1].rstrip() + "---|"]
+    for line in lines[2:]:
+        about = line.split("|")[1].strip()
+        figure = rows.get(about)
+        if figure is None:
+            raise SystemExit(f"{config_path}: no [[spec]] row is about {about!r}")
+        blocks = extracted_blocks(run_folder, figure.split(".")[0])
+        if blocks is None:
+            note = "not run"
+        elif blocks:
+            note = ", ".join(blocks) + " extracted"
+        else:
+            note = "schematic"
+        out.append(f"{line.rstrip()} {note} |")
+    return "\n".join(out)
 
 
 def results_table(run_folder):
     table = (run_folder / "spec" / "table.md").read_text().strip()
     if not table.startswith("| Row"):
         raise SystemExit(f"{run_folder}/spec/table.md is not the table of a spec run")
+    report = json.loads((run_folder / "report.json").read_text())
+    table = with_netlists(table, run_folder, Path("signoff") / f"{report['name']}.toml")
     return f"{run_line(run_folder)}\n\n{table}"
 
 

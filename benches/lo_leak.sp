@@ -42,7 +42,7 @@ XPDL xdut.ifgn xdut.xcore.md probe_core_lower
 * The step, 1/(40 f_lo), puts the window of one IF period from 10 ns on the
 * sample grid.
 .control
-tran 10.245901639p 110n 0 5.1229508197p
+tran 10.245901639p 110n 0 10.245901639p
 
 * CORE TRIODE MARGIN OVER THE WINDOW
 let triode_a = @m.xpal.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xpal.xm.msky130_fd_pr__nfet_01v8_lvt[vds]

@@ -45,26 +45,26 @@ XP1N xdut.xbalun.cgbias xdut.xbalun.midn ifn probe_stage1
 .control
 alterparam pif = -25
 reset
-tran 10p 200n 0 5p
+tran 10.245901639p 110n 0 10.245901639p
 linearize v(rfout)
 wrdata p1db_m25.txt v(rfout)
 destroy all
 
 alterparam pif = -15
 reset
-tran 10p 200n 0 5p
+tran 10.245901639p 110n 0 10.245901639p
 
 * HEADROOM AT -15 DBM: CORE TRIODE MARGIN AND STAGE 1 CURRENT
 let triode_a = @m.xpal.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xpal.xm.msky130_fd_pr__nfet_01v8_lvt[vds]
 let triode_b = @m.xpbl.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xpbl.xm.msky130_fd_pr__nfet_01v8_lvt[vds]
 let triode_c = @m.xpcl.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xpcl.xm.msky130_fd_pr__nfet_01v8_lvt[vds]
 let triode_d = @m.xpdl.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xpdl.xm.msky130_fd_pr__nfet_01v8_lvt[vds]
-meas tran tma min triode_a from=100n to=200n
-meas tran tmb min triode_b from=100n to=200n
-meas tran tmc min triode_c from=100n to=200n
-meas tran tmd min triode_d from=100n to=200n
-meas tran i1p min @m.xp1p.xm.msky130_fd_pr__nfet_01v8[id] from=100n to=200n
-meas tran i1n min @m.xp1n.xm.msky130_fd_pr__nfet_01v8[id] from=100n to=200n
+meas tran tma min triode_a from=10n to=110n
+meas tran tmb min triode_b from=10n to=110n
+meas tran tmc min triode_c from=10n to=110n
+meas tran tmd min triode_d from=10n to=110n
+meas tran i1p min @m.xp1p.xm.msky130_fd_pr__nfet_01v8[id] from=10n to=110n
+meas tran i1n min @m.xp1n.xm.msky130_fd_pr__nfet_01v8[id] from=10n to=110n
 compose triode_all values $&tma $&tmb $&tmc $&tmd
 compose stage1_all values $&i1p $&i1n
 let triode_m15_mv = 1000*vecmin(triode_all)
@@ -78,7 +78,7 @@ destroy all
 
 alterparam pif = -10
 reset
-tran 10p 200n 0 5p
+tran 10.245901639p 110n 0 10.245901639p
 linearize v(rfout)
 wrdata p1db_m10.txt v(rfout)
 destroy all

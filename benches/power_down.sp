@@ -8,8 +8,8 @@ VDD vdd 0 {vdd}
 VREF vref 0 {vdd}
 IB vref ibias 50u
 
-* PD HIGH UNTIL 200 NS, 1 NS FALL THROUGH 1 KOHM
-VPD pds 0 pulse({vdd} 0 200n 1n 1n 10u 20u)
+* PD HIGH UNTIL 100 NS, 1 NS FALL THROUGH 1 KOHM
+VPD pds 0 pulse({vdd} 0 100n 1n 1n 10u 20u)
 RPD pds pd 1k
 
 * IF AT A DC STEP OF THE -25 DBM PEAK, SO THE OUTPUT IS A PURE LO-RATE TONE
@@ -30,9 +30,11 @@ XDUT vdd 0 ifp ifn lop lon rfout ibias pd aldex
 .save v(rfout) i(vdd)
 
 * The step, 1/(40 f_lo), puts every window of whole LO periods on the grid.
+* The wake-up takes about 400 ns; the 700 ns after the edge leave the last
+* 41 ns, the final level, well clear of it, and a slower wake-up fails the post.
 .control
-tran 10.245901639p 1.2u 0 10.245901639p
-meas tran idd_pd avg i(vdd) from=100n to=200n
+tran 10.245901639p 800n 0 10.245901639p
+meas tran idd_pd avg i(vdd) from=50n to=100n
 let pd_current_ua = -idd_pd*1e6
 echo "pd_current_ua = $&pd_current_ua"
 linearize v(rfout)

@@ -29,9 +29,10 @@ XDUT vdd 0 ifp ifn lop lon rfout ibias pd aldex
 
 * The circuit starts from 0 V everywhere rather than from an operating point,
 * as a real supply ramp does. The step, 1/(40 f_lo), puts every window of
-* whole LO periods on the grid.
+* whole LO periods on the grid. The run ends 0.5 us after the ramp, well past
+* the start-up of about 100 ns; a slower start fails the post.
 .control
-tran 10.245901639p 2u 0 10.245901639p uic
+tran 10.245901639p 1.5u 0 10.245901639p uic
 linearize v(rfout)
 wrdata supply_ramp.txt v(rfout)
 .endc

@@ -50,7 +50,7 @@ XPDU xdut.xcore.lgp xdut.prin xdut.xcore.md probe_core_upper
 .save @m.xpdu.xm.msky130_fd_pr__nfet_01v8[vdsat] @m.xpdu.xm.msky130_fd_pr__nfet_01v8[vds]
 
 .control
-tran 10p 200n 0 5p
+tran 10.245901639p 200n 0 10.245901639p
 
 * SUPPLY POWER, AND SETTLING FROM THE FIRST IF PERIOD TO THE SECOND
 meas tran idd avg i(vdd) from=100n to=200n

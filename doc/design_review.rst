@@ -65,8 +65,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - S1
      - serious
      - No kind analog configuration checks the drawn core and balun, so a layout fault (swapped LO gates, unequal wiring on the balun outputs) would pass CI while the schematic rows stay green.
-     - Not built yet: no block is drawn in this landing. When the core and balun are drawn, each gets a kind analog configuration with DRC, LVS and an extracted bench on every landing, and the whole-circuit benches take their extracted netlists.
-     - pending rows aldex_core_layout and if_balun_layout
+     - The core and the balun are drawn (layout/). Each has a kind analog configuration with DRC, LVS and its locked row on Magic's extracted netlist on every landing, and the whole-circuit benches simulate both blocks extracted, with each device's fingers joined. A planted layout fault (the LO gates of cells C and D exchanged) is caught by the core's row.
+     - signoff/aldex_core.toml (conversion_gain_core_extracted, faults core_lo_gates_swapped and core_lo_gates_swapped_layout), signoff/if_balun.toml (balun_phase_error_50m_extracted), and every row of signoff/aldex.toml
    * - S2
      - serious
      - The planned LO swing of 0.35 to 0.5 V takes the lower core devices out of triode near the LO peak, which a bias-point check does not see. A scratch bench of the core and bias block (not committed) showed it: with the first bias (82 mV on the middle node) and 0.2 V peak on the upper gates, the least VDSAT minus VDS over the cycle was -14 mV at tt and -90 mV at ss_cold.
@@ -95,12 +95,12 @@ The first whole circuit, with every block as transistors, was reviewed in the sa
    * - L2
      - serious
      - No gain margin at the hot corner or at the top of the band.
-     - The primary's de-Q resistor went from 490 ohm to 1.8 kOhm, so the loaded Q is near 7 instead of 4, and the tuning MIM was reset for 2.45 GHz at tt. With the balun's higher and flatter gain (L4) the de-Q came back to 650 ohm, so the loaded Q is near 5. The tank stays centred, because tuning it high to favour the cap-high corners gained only 0.5 dB and detuned ff_cold by 2.35 dB. The weaker sideband at ss_hot, 0.25 V is -1.74 dB with the core extracted (upconv).
+     - The primary's de-Q resistor went from 490 ohm to 1.8 kOhm, so the loaded Q is near 7 instead of 4, and the tuning MIM was reset for 2.45 GHz at tt. With the balun's higher and flatter gain (L4) the de-Q came back to 650 ohm, so the loaded Q is near 5. The tank stays centred, because tuning it high to favour the cap-high corners gained only 0.5 dB and detuned ff_cold by 2.35 dB. The weaker sideband at ss_hot, 0.25 V is -1.46 dB at 2.44 GHz and -2.51 dB at 2.4735 GHz with the core and balun extracted (upconv).
      - conversion_gain, conversion_gain_band (LO at 2.410 and 2.4735 GHz), primary_detune
    * - L3
      - serious
      - The bias replicas were single small fingers, so their mismatch spread the gain by about 1 dB sigma and took some ss_cold samples out of triode.
-     - The replica stack uses many core-density fingers, and a loop of a matched common-gate pair sets the middle node against a resistor drop, in place of two small VGS subtracted. The triode margin's sigma fell from 26 to 5.4 mV at ss_cold. The gain's sigma is 0.63 dB at ss_hot against the 0.3 dB target, so that row is listed as unmet.
+     - The replica stack uses many core-density fingers, and a loop of a matched common-gate pair sets the middle node against a resistor drop, in place of two small VGS subtracted. The triode margin's sigma fell from 26 to 5.4 mV at ss_cold. The gain's sigma at ss_hot reads 0.304 dB from the row's 16 samples and 0.50 dB from 48, against the 0.3 dB target, so that row is listed as unmet with three attempts recorded.
      - conversion_gain_mismatch, conversion_gain_mismatch_sigma (ss_hot), core_triode_mismatch (ss_cold), 16 samples each
    * - L4
      - serious
@@ -115,12 +115,12 @@ The first whole circuit, with every block as transistors, was reviewed in the sa
    * - L6
      - moderate
      - The core's inner RF nets carried no wire-load estimate.
-     - The core and the balun are drawn in Magic and pass DRC and LVS. The whole-circuit rows run on the extracted core, and the tuning MIM was reset after extraction. The balun's extracted netlist is too slow for the whole circuit's transient runs, so its extracted row runs in its own configuration, and the whole-circuit rows on it are listed as pending.
+     - The core and the balun are drawn in Magic and pass DRC and LVS. Every whole-circuit row runs on the extracted core and balun, Magic's netlists with each device's fingers joined (every wiring capacitor kept), and the tuning MIM was reset after extraction. Each block's locked row runs on Magic's netlist as extracted, finger by finger, in its own configuration.
      - conversion_gain_core_extracted, balun_phase_error_50m_extracted, and every row of the whole circuit with the drawn blocks extracted
    * - L7
      - moderate
      - Start-up was shown only from PD high, and the balun's cross-feedback can latch while stage 1 is starved.
-     - A supply ramp from 0 V over 1 us with PD low, starting from 0 V on every node. The gain settles within 1 dB 86 ns after the supply reaches 1.71 V at ss_cold (supply_ramp).
+     - A supply ramp from 0 V over 1 us with PD low, starting from 0 V on every node. The gain settles within 1 dB at most 103 ns after the supply reaches 1.71 V (ff_cold; supply_ramp).
      - supply_startup
    * - L8
      - moderate

@@ -53,6 +53,7 @@ The review's target for the conversion gain's sigma from mismatch is 0.3 dB. It 
 - **First circuit.** Single small replica fingers. lo_leak with 16 samples at tt gave a gain sigma of 0.82 dB (0.25 V) and 0.90 dB (0.35 V), and a triode-margin sigma of 26 mV (schematic).
 - **Replicas from many core fingers.** The replica stack became 16 fingers of each core device at the core's density, with XVU a whole core upper device and the mirrors long. The middle-node target was still XVU's VGS less the upper replica's, so at ss_cold, 0.35 V the least triode margin was 2.1 mV with 8 mV sigma, 6.6 mV of it from XVU alone (scratch runs with signoff's .spiceinit, 16 samples, schematic). Replicas drawn as single wide devices also moved the core current by -1.7 % at ss_cold and +7 % at ff_cold, because the kit scales the corner shift by total width, so the replicas are m copies of one finger.
 - **Middle-node loop.** A matched common-gate pair sets the replica's middle node against a resistor drop, so no reference subtracts two small VGS, and the replicas are 15 and 16 core fingers. lo_leak with 16 samples gives a gain sigma of 0.63 dB at ss_hot and 0.90 dB at ss_cold, and the triode margin's sigma fell to 5.4 mV, least 6.5 mV at ss_cold (core extracted, balun schematic). With mismatch kept in one block at a time (ss_hot, 0.25 V, 48 samples, schematic) the gain's sigma splits as bias 0.09 dB, core 0.05, balun 0.15, LO buffer 0.16 and RF buffer 0.42, 0.49 dB in all. The RF buffer's bias replica, a single 5/0.15 um finger, dominates. A scratch run with eight times its area brought the total to about 0.29 dB, so that is the next change.
+- **With the core and balun extracted and joined** (`signoff run signoff/aldex.toml` in the working tree, 2026-12-21 02:17), the row's 16 samples give 0.303 dB (0.25 V) and 0.304 dB (0.35 V) at ss_hot, just over the target. That is a low draw, not a repair: 48 samples of the same netlists at ss_hot, 0.25 V (`signoff sim ... lo_leak --corner ss_hot --samples 48`, same tree) give 0.50 dB, as the split above predicts. The row stays listed; the RF buffer's replica is still the change to make once the whole specification is built.
 
 Crossings
 ---------
@@ -71,8 +72,19 @@ Layout and extraction
 - **De-Q resistor too wide for its slot.** At 650 ohm the de-Q resistor was first a 5.73 um strip, which does not fit between the upper groups and the MIM row. It is a 1.41 um strip, 1.75 um long, mostly contact head.
 - **Benches could not read the extracted core.** The core's operating-region figures read VDSAT from the schematic's devices (@m.xdut.xcore.xmal...), which the per-finger extracted netlist does not have, so every run failed. The benches now read copies of the devices (benches/probes.spice) driven by the voltages on the nets of the ones they copy. Under mismatch a copy carries its own threshold draw, not the copied device's.
 - **Layout fault voided by a lost net name.** With the planted layout fault the layout no longer matches, the extracted middle nodes lose their names, and the probes' controlling nets floated, so the operating point failed and the fault was not caught. The core's layout labels MA to MD (and LGP, LGN) in its top cell.
-- **The extracted balun is too slow for the whole circuit.** The balun extracts finger by finger, about a thousand devices, and one upconv run with it took more than 10 minutes (against about 35 s on the schematic). The whole-circuit configuration therefore simulates the extracted core with the balun's schematic, and the balun's extracted row runs in its own configuration. Merging the balun's fingers in an extraction of our own is the way to bring it into the whole circuit.
+- **The extracted balun was too slow for the whole circuit.** The balun extracts finger by finger, about 780 devices, and one upconv run with it took more than 10 minutes (against about 35 s on the schematic), so the whole circuit first ran with the balun's schematic. `make extract` now takes Magic's netlist of each drawn block from `signoff extract` and joins each device's fingers (aldex/merge_fingers.py): same model, gate, bulk, length and finger width on the same pair of source/drain nets become one finger with m = n, and mult = n for the kit's mismatch, with ad, as, pd and ps summed on each net and shared over the copies; resistors, MIMs and every wiring capacitor are kept. A first form with W = n w and nf = n simulated under `signoff sim`, but `signoff run` writes nf = 1 in an extracted netlist, which left 1200 um single fingers with no model; m is the multiplier it keeps. The core goes from 70 transistors to 11 and the balun from 733 to 25. signoff/aldex.toml names these netlists as the blocks' extracted netlists, so every whole-circuit row runs on the extracted core and balun. Against Magic's own netlist of the core (balun schematic), the joined core in the nf form moved the tt gain at 0.25 V from 4.413 to 4.403 dB (`signoff sim` upconv at tt, 2026-12-21); the extracted balun then cost 0.10 dB (4.307 dB). The kit's mismatch scales with 1/sqrt(l w mult), so one draw for a joined device has the spread of its fingers' mean.
 - **Runs by hand differ from signoff's.** Running a bench's run.sp by hand with ngspice gave 0.58 mA a core cell, where signoff's run of the same file gives 0.51 mA, because signoff's ngspice starts in another compatibility mode. Every figure here is from signoff's runs.
+
+Simulation speed
+----------------
+
+The clean-clone CI run of 2026-12-20 took 47.5 minutes against the 30 that the corners-and-layout issue allows. Each change below was checked against the setting it replaced with `signoff sim` at tt (2026-12-21, core and balun extracted as joined above):
+
+- **Joined fingers** (Layout and extraction): an upconv run fell from about 90 s (Magic's core, balun schematic) to about 65 s with both blocks extracted, eight runs sharing the eight cores.
+- **Largest step 1/(40 f_lo), 10.25 ps, in place of 5 ps** (upconv, p1db, lo_leak): gain 4.316 against 4.307 dB, spur 47.45 against 47.44 dB, at 0.25 V. It saved only about 10 %, because the error control, not the largest step, sets most steps.
+- **ngspice's default reltol of 1e-3 in place of 1e-4**: at 0.25 V the gain moved by 0.002, 0.013 and 0.014 dB (2.44, 2.41 and 2.4735 GHz), the LO +/- 2 IF spur by up to 0.75 dB (46.8 against 47.6 dB at 2.4735 GHz, 35 dB limit), and in lo_leak with three samples at each common mode the isolation by at most 0.11 dB and the gain by at most 0.015 dB. The transient runs take about 40 % less time.
+- **p1db reads one IF period after 10 ns** of settling, as lo_leak does, in place of the second of two periods. From the waveforms of the previous CI run, every corner and level, the gain read from 10, 20, 30 and 100 ns agrees within 0.01 dB.
+- **power_down** raises PD for 100 ns, not 200, and ends 700 ns after the edge, not 1 us; the wake-up is 345 to 382 ns. **supply_ramp** ends 0.5 us after the ramp, not 1 us; the start-up is at most 103 ns. In both, a run too short for the output to settle fails its post script.
 
 Benches
 -------

@@ -22,6 +22,8 @@ LRFD VDD RFDA 7n
 RRFD RFDA RFD 13.41
 
 * WIRE LOADS
+* Estimates for the routes between blocks: the top level is not drawn. The
+* drawn core and balun bring their own wiring from their extraction.
 CWIFGP IFGP VSS 30f
 CWIFGN IFGN VSS 30f
 CWLOBP LOBP VSS 30f
