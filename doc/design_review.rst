@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - serious
      - Mobility at 85 C and the MIM corners spread the gain by 11 to 14 dB against a 7 dB window.
      - Tanks are de-Qed (primary near Q 5, LO tanks near Q 4). The LO and RF buffers take their current from a reference that follows the core's overdrive, so the LO swing rises where mobility falls.
-     - conversion_gain at every corner; primary_detune; the crossings are pending
+     - conversion_gain at every corner; primary_detune; the crossings run of `make crossings` (notes, Crossings)
    * - R6
      - serious
      - The offset budget left out the resistor pairs, which alone gave about 10 mV in the worst sample.

@@ -58,12 +58,13 @@ The review's target for the conversion gain's sigma from mismatch is 0.3 dB. It 
 Crossings
 ---------
 
-The crossings were run once with `make crossings` (core_op, rf_k, xfmr and upconv at ss at -40 C and at 85 C with the passives low, ff at 85 C and 1.71 V, ff at -40 C with the passives high), on the schematic, before the balun's stage 1, the bias replicas and the primary's final de-Q were changed. They have not been run again on the final circuit, so the crossings stay in the pending list. What that run showed:
+`make crossings` runs core_op, balun_ac, balun_loop, cmfb_loop, rf_k, xfmr and upconv once, outside CI, at the crossings of the specification's ranges beyond the four sign-off corners: ss at -40 C and at 85 C with the passives low, ff at 85 C and 1.71 V with the passives low, and ff at -40 C and 1.89 V with the passives high, at both input common modes. The last run was made on 2026-12-21 at 02:33 UTC on the final circuit, with the core and balun extracted and joined (`make crossings`, build/crossings). Every block kept working:
 
-- Every block kept working. The least conversion gain was -2.3 dB at 2.44 GHz and -3.6 dB at the band's ends, both at ff at 85 C and 1.71 V, 0.25 V, against the -6 dB limit.
-- The least core triode margin over the LO cycle was 11 mV (ff at -40 C, passives high, 0.35 V), and rf_k's least K was 2.5.
-- The LO +/- 2 IF spur was 25.8 dB under the sideband at ss at -40 C with the passives low. The balun's repair (46 to 49 dB at the sign-off corners) came after this run.
-- The primary's detuning was 1.76 dB at ss at 85 C with the passives low, where the project's row (1.5 dB) runs at the sign-off corners only, and the sideband balance was 0.56 dB there (a stretch row).
+- The least conversion gain was -2.55 dB at 2.44 GHz and -3.48 dB at the band's lower end (LO 2.410 GHz), both at ff at 85 C and 1.71 V, 0.25 V, against the -6 dB limit. The LO +/- 2 IF spur was at least 43.2 dB under the sideband, and the sideband balance within 0.33 dB.
+- The least core triode margin over the LO cycle was 5.3 mV (ff at -40 C, passives high, 0.35 V), and at the bias point 115 mV. rf_k's least K was 2.44. The balun's phase error stayed within 1.0 deg, its imbalance within 0.11 dB, its loop margins at least 12.7 dB and its common-mode loop's phase margin at least 62.5 deg. The IF return loss was at least 18.1 dB.
+- The LO swing at the upper gates reached 0.216 V at ss at 85 C with the passives low (the project's lo_gate_swing row allows 0.2 V). That bound guards the triode margin at the cold corners, and at this hot crossing the triode margin over the cycle still held, so the swing is listed in the pending file with its figure rather than mended.
+- primary_resonance_tt printed 2.555 GHz at ss at -40 C with the passives low. That row belongs to tt only, and the MIM-low crossing moves the tank up as primary_resonance (2.28 to 2.6 GHz, met at 2.353 to 2.555 GHz) allows. The primary's detuning was at most 0.82 dB.
+- Supply power reached 33.6 mW at ss at 85 C with the passives low; the specification bounds power at tt only.
 
 Layout and extraction
 ---------------------

@@ -94,7 +94,7 @@ The core and the balun are drawn in Magic by one script each (`layout/aldex_core
 
 ## Gain plan
 
-Voltage gain of each stage on the upper sideband at -25 dBm IF, from the upconv bench of the same run (schematic). The balun figure is from the IF pin node to the core's IF gates, differential.
+Voltage gain of each stage on the upper sideband at -25 dBm IF, from the upconv bench of the same run (core and balun extracted, other blocks schematic). The balun figure is from the IF pin node to the core's IF gates, differential.
 
 <!-- stages:begin -->
 | Run | Balun | Core | Transformer | RF buffer | Weaker sideband (dB) |
