@@ -1,6 +1,7 @@
 import csv
 import json
 import re
+import subprocess
 import sys
 import tomllib
 from datetime import datetime, timezone
@@ -18,8 +19,14 @@ def run_line(run_folder):
         netlists = sorted({row["netlist"] for row in csv.DictReader(file)})
     if not netlists:
         raise SystemExit(f"{run_folder}/spec/values.csv has no rows")
+    checkout = run_folder.resolve().parents[2]
+    commit = subprocess.run(["git", "-C", str(checkout), "rev-parse", "--short", "HEAD"],
+                            capture_output=True, text=True)
+    if commit.returncode != 0:
+        raise SystemExit(f"{checkout} is not a git checkout: {commit.stderr.strip()}")
     return (f"From `signoff run signoff/{report['name']}.toml` (signoff {report['version']}, "
-            f"{when:%Y-%m-%d %H:%M} UTC), verdict {report['verdict']}; signoff labels the rows "
+            f"{when:%Y-%m-%d %H:%M} UTC) in a checkout of commit {commit.stdout.strip()}, "
+            f"verdict {report['verdict']}; signoff labels the rows "
             f"{', '.join(netlists)}. The Netlists column names the blocks that each row's bench "
             f"simulated from their extracted layout; every other block is its schematic.")
 

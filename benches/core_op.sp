@@ -45,8 +45,17 @@ let sat_a = @m.xpau.xm.msky130_fd_pr__nfet_01v8[vds] - @m.xpau.xm.msky130_fd_pr_
 let sat_b = @m.xpbu.xm.msky130_fd_pr__nfet_01v8[vds] - @m.xpbu.xm.msky130_fd_pr__nfet_01v8[vdsat]
 let sat_c = @m.xpcu.xm.msky130_fd_pr__nfet_01v8[vds] - @m.xpcu.xm.msky130_fd_pr__nfet_01v8[vdsat]
 let sat_d = @m.xpdu.xm.msky130_fd_pr__nfet_01v8[vds] - @m.xpdu.xm.msky130_fd_pr__nfet_01v8[vdsat]
-compose triode_all values $&triode_a $&triode_b $&triode_c $&triode_d
-compose sat_all values $&sat_a $&sat_b $&sat_c $&sat_d
+* Filled by index: compose reads a negative value after another as a subtraction
+let triode_all = vector(4)
+let triode_all[0] = triode_a
+let triode_all[1] = triode_b
+let triode_all[2] = triode_c
+let triode_all[3] = triode_d
+let sat_all = vector(4)
+let sat_all[0] = sat_a
+let sat_all[1] = sat_b
+let sat_all[2] = sat_c
+let sat_all[3] = sat_d
 let triode_bias_mv = 1000*vecmin(triode_all)
 let sat_bias_mv = 1000*vecmin(sat_all)
 let core_ma = 1000*(@m.xpau.xm.msky130_fd_pr__nfet_01v8[id] + @m.xpbu.xm.msky130_fd_pr__nfet_01v8[id] + @m.xpcu.xm.msky130_fd_pr__nfet_01v8[id] + @m.xpdu.xm.msky130_fd_pr__nfet_01v8[id])

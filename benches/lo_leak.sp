@@ -53,7 +53,12 @@ meas tran tma min triode_a from=10n to=110n
 meas tran tmb min triode_b from=10n to=110n
 meas tran tmc min triode_c from=10n to=110n
 meas tran tmd min triode_d from=10n to=110n
-compose triode_all values $&tma $&tmb $&tmc $&tmd
+* Filled by index: compose reads a negative value after another as a subtraction
+let triode_all = vector(4)
+let triode_all[0] = tma
+let triode_all[1] = tmb
+let triode_all[2] = tmc
+let triode_all[3] = tmd
 let triode_cycle_mv = 1000*vecmin(triode_all)
 echo "triode_cycle_mv = $&triode_cycle_mv"
 

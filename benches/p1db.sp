@@ -65,8 +65,15 @@ meas tran tmc min triode_c from=10n to=110n
 meas tran tmd min triode_d from=10n to=110n
 meas tran i1p min @m.xp1p.xm.msky130_fd_pr__nfet_01v8[id] from=10n to=110n
 meas tran i1n min @m.xp1n.xm.msky130_fd_pr__nfet_01v8[id] from=10n to=110n
-compose triode_all values $&tma $&tmb $&tmc $&tmd
-compose stage1_all values $&i1p $&i1n
+* Filled by index: compose reads a negative value after another as a subtraction
+let triode_all = vector(4)
+let triode_all[0] = tma
+let triode_all[1] = tmb
+let triode_all[2] = tmc
+let triode_all[3] = tmd
+let stage1_all = vector(2)
+let stage1_all[0] = i1p
+let stage1_all[1] = i1n
 let triode_m15_mv = 1000*vecmin(triode_all)
 let stage1_min_m15_ma = 1000*vecmin(stage1_all)
 echo "triode_m15_mv = $&triode_m15_mv"

@@ -78,8 +78,17 @@ meas tran sma min sat_a from=100n to=200n
 meas tran smb min sat_b from=100n to=200n
 meas tran smc min sat_c from=100n to=200n
 meas tran smd min sat_d from=100n to=200n
-compose triode_all values $&tma $&tmb $&tmc $&tmd
-compose sat_all values $&sma $&smb $&smc $&smd
+* Filled by index: compose reads a negative value after another as a subtraction
+let triode_all = vector(4)
+let triode_all[0] = tma
+let triode_all[1] = tmb
+let triode_all[2] = tmc
+let triode_all[3] = tmd
+let sat_all = vector(4)
+let sat_all[0] = sma
+let sat_all[1] = smb
+let sat_all[2] = smc
+let sat_all[3] = smd
 let triode_cycle_mv = 1000*vecmin(triode_all)
 let sat_cycle_mv = 1000*vecmin(sat_all)
 echo "triode_cycle_mv = $&triode_cycle_mv"

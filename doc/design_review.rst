@@ -110,7 +110,7 @@ The first whole circuit, with every block as transistors, was reviewed in the sa
    * - L5
      - moderate
      - Headroom was checked at -25 dBm only.
-     - p1db prints the core's least triode margin over one IF period and stage 1's least current at -15 dBm. A negative margin would be listed in the pending file with its figure.
+     - p1db prints the core's least triode margin over one IF period and stage 1's least current at -15 dBm. The margin is negative (-120.5 mV at ss_cold, 0.35 V), so the row is listed in the pending file with its figure, after three attempts in the bias block (notes).
      - core_triode_m15, stage1_current_m15
    * - L6
      - moderate

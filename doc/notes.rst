@@ -55,6 +55,17 @@ The review's target for the conversion gain's sigma from mismatch is 0.3 dB. It 
 - **Middle-node loop.** A matched common-gate pair sets the replica's middle node against a resistor drop, so no reference subtracts two small VGS, and the replicas are 15 and 16 core fingers. lo_leak with 16 samples gives a gain sigma of 0.63 dB at ss_hot and 0.90 dB at ss_cold, and the triode margin's sigma fell to 5.4 mV, least 6.5 mV at ss_cold (core extracted, balun schematic). With mismatch kept in one block at a time (ss_hot, 0.25 V, 48 samples, schematic) the gain's sigma splits as bias 0.09 dB, core 0.05, balun 0.15, LO buffer 0.16 and RF buffer 0.42, 0.49 dB in all. The RF buffer's bias replica, a single 5/0.15 um finger, dominates. A scratch run with eight times its area brought the total to about 0.29 dB, so that is the next change.
 - **With the core and balun extracted and joined** (`signoff run signoff/aldex.toml` in the working tree, 2026-12-21 02:17), the row's 16 samples give 0.303 dB (0.25 V) and 0.304 dB (0.35 V) at ss_hot, just over the target. That is a low draw, not a repair: 48 samples of the same netlists at ss_hot, 0.25 V (`signoff sim ... lo_leak --corner ss_hot --samples 48`, same tree) give 0.50 dB, as the split above predicts. The row stays listed; the RF buffer's replica is still the change to make once the whole specification is built.
 
+Core triode margin at -15 dBm (three attempts)
+----------------------------------------------
+
+At the -15 dBm IF level each IF gate swings about 0.175 V peak, while the lower core devices have only about 0.2 V of overdrive at ss_cold. Near the IF trough a lower device nearly cuts off, the upper device's VGS falls, and the middle node rises toward VLOB less the upper threshold, plus the LO peak, so the lower device leaves triode. core_triode_m15 reads -120.5 mV at ss_cold, 0.35 V, -86.6 mV at ff_cold and -28.1 mV at tt; input_p1db still holds (least -13.6 dBm). The core and balun are drawn, so the attempts changed only the bias block. Each was run with `signoff sim` (p1db, core_op and upconv, core and balun extracted, no mismatch samples) in a separate working tree on 2026-12-21, and none was kept:
+
+- **More replica current.** XP3 from 15 to 23 copies (0.75 to 1.15 mA into the replica stack) raises VIFB to 0.927 V at ss_cold. The margin rose to -60.0 mV at ss_cold, 0.35 V, about 60 mV for each 0.1 V of VIFB, and the core took 2.94 mA.
+- **Lower middle-node target.** XRM at L = 2.4 um (about 20 mV target, not 35 mV), XP3 at 16 copies. The margin was positive at every corner (least 9.3 mV at ss_cold, 0.35 V), but VIFB rose to 1.16 V at ss_hot, where the balun's output common mode stops following it at about 1.11 V, the core sat 392 mV deep in triode, and conversion_gain_band fell to -6.99 dB at 2.4735 GHz (ss_hot, 0.25 V), under the -6 dB limit.
+- **Middle-node target that rises with temperature.** XCA twice XCB's width, so their VGS difference grows with temperature, with XRM near 5 mV and XP3 at 23 copies. ss_hot recovered (gain -2.00 dB, band -3.04 dB, every upconv row met) and ss_cold held by 4.0 mV, but ff_cold fell to -49.2 mV, because 3.56 mA there raises the upper overdrive and with it the middle node.
+
+The bias alone cannot hold this margin with room for mismatch: the balun's output common mode tops out near 1.04 V at ss_cold and 1.11 V at ss_hot, and a bias deep enough for the cold trough is too deep at hot. A robust fix lies in the drawn blocks: about 3 dB less balun gain (smaller swing per gate) with the RF buffer taking up the gain, more common-mode headroom at the balun's output, narrower or longer lower devices (more overdrive at the same current), or wider upper devices (a smaller rise of the middle node). The row stays listed with its figure.
+
 Crossings
 ---------
 
@@ -90,6 +101,7 @@ The clean-clone CI run of 2026-12-20 took 47.5 minutes against the 30 that the c
 Benches
 -------
 
+- **Four negative margins summed into one.** The benches gathered the four devices' margins with `compose triode_all values $&tma $&tmb ...`, and ngspice reads a negative value after another as a subtraction. When all four were negative the p1db figure was their sum (-465.5 mV at ss_cold, 0.35 V, where the worst device was -120.5 mV), and a positive value followed by a smaller negative one would have read as a pass. No other row had a negative value in the clean-clone run of 2026-12-21 02:38, so no pass was false. The vectors are now filled by index in core_op, upconv, lo_leak and p1db, and a test refuses compose of measured values in any bench.
 - **Settling read the IF.** The first settling figure compared the supply current in two halves of the IF period and read the IF-rate change of the balun's current as 2 to 3 % of drift. It now compares whole IF periods, and the sideband gain of the first IF period with the second (upconv).
 
 Choices that differ from the plan

@@ -20,7 +20,7 @@ ALDEX is a double-balanced dual-gate direct up-conversion mixer for the transmit
 The tables are made by `make results` from the last whole run of each configuration. `signoff/aldex.toml` holds every row of the whole circuit, with the drawn core and balun simulated from their extracted layouts and the other blocks from their schematics; `signoff/aldex_core.toml` and `signoff/if_balun.toml` check each drawn block (DRC, LVS and one row on that block extracted). Each table gives the worst figure of each row over the corners (tt; ss at 1.71 V and -40 C; ss at 1.71 V and 85 C; ff at 1.89 V and -40 C, the last three with the resistor and MIM corners), the input common modes and, for the rows with samples, 16 fixed-seed mismatch samples at each. signoff's Status column says "on the schematic" for every row of the whole circuit, because the bias block and the two buffers, which the specification does not draw, are schematics; the Netlists column, added by `make results` from each bench's run, names the drawn blocks that the row's bench simulated from their extracted layouts.
 
 <!-- results:begin -->
-From `signoff run signoff/aldex.toml` (signoff 1.6c, 2026-12-21 02:28 UTC), verdict OPEN; signoff labels the rows schematic. The Netlists column names the blocks that each row's bench simulated from their extracted layout; every other block is its schematic.
+From `signoff run signoff/aldex.toml` (signoff 1.6c, 2026-12-21 02:51 UTC) in a checkout of commit 8ac2044, verdict OPEN; signoff labels the rows schematic. The Netlists column names the blocks that each row's bench simulated from their extracted layout; every other block is its schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
@@ -64,11 +64,17 @@ From `signoff run signoff/aldex.toml` (signoff 1.6c, 2026-12-21 02:28 UTC), verd
 | From PD falling to the conversion gain within 1 dB of its final value (transistors) | at most 1000 | 408.2 | ns | ss_cold | 363.11 | 408.2 | met on the schematic | aldex_core, if_balun extracted |
 | From VDD reaching 1.71 V on a 1 us ramp, PD low, to the conversion gain within 1 dB of its final value (transistors) | at most 1000 | 103.43 | ns | ff_cold | 8.2 | 103.43 | met on the schematic | aldex_core, if_balun extracted |
 
-From `signoff run signoff/if_balun.toml` (signoff 1.6c, 2026-12-20 22:33 UTC), verdict PASS; signoff labels the rows layout. The Netlists column names the blocks that each row's bench simulated from their extracted layout; every other block is its schematic.
+From `signoff run signoff/aldex_core.toml` (signoff 1.6c, 2026-12-21 02:54 UTC) in a checkout of commit 8ac2044, verdict PASS; signoff labels the rows layout. The Netlists column names the blocks that each row's bench simulated from their extracted layout; every other block is its schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
-| Balun output phase error from 180 degrees at 50 MHz, single-ended drive, with if_balun extracted (transistors) | at least -5, at most 5 | -0.70134 | deg | ss_hot if_cm=0.35 | -0.70134 | -0.23498 | met | if_balun extracted |
+| Conversion gain, weaker sideband, 10 MHz IF at -25 dBm, LO 2.44 GHz at 0 dBm, with aldex_core extracted (transistors) | at least -6 | -1.4216 | dB | ss_hot if_cm=0.25 | -1.4216 | 9.4282 | met | aldex_core extracted |
+
+From `signoff run signoff/if_balun.toml` (signoff 1.6c, 2026-12-21 02:55 UTC) in a checkout of commit 8ac2044, verdict PASS; signoff labels the rows layout. The Netlists column names the blocks that each row's bench simulated from their extracted layout; every other block is its schematic.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
+|---|---|---|---|---|---|---|---|---|
+| Balun output phase error from 180 degrees at 50 MHz, single-ended drive, with if_balun extracted (transistors) | at least -5, at most 5 | -0.73012 | deg | ss_hot if_cm=0.35 | -0.73012 | -0.2394 | met | if_balun extracted |
 <!-- results:end -->
 
 Rows that are not met yet, or whose part is not built, stand in `signoff/pending` with their reason. CI prints that list.
