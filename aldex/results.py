@@ -100,7 +100,8 @@ def stage_table(run_folder):
         missing = [name for name in STAGES if name not in figures]
         if missing:
             raise SystemExit(f"{folder}/post.log: no {', '.join(missing)}")
-        where = folder.name.replace("_if_cm_", ", input common mode ")
+        where = re.sub(r"_f_lo_([0-9.]+)", lambda lo: f", LO {float(lo[1]) / 1e9:.5g} GHz", folder.name)
+        where = where.replace("_if_cm_", ", input common mode ")
         lines.append(f"| {where} | " + " | ".join(f"{figures[name]:.3g}" for name in STAGES) + " |")
     return "\n".join(lines)
 

@@ -98,10 +98,12 @@ The clean-clone CI run of 2026-12-20 took 47.5 minutes against the 30 that the c
 - **p1db reads one IF period after 10 ns** of settling, as lo_leak does, in place of the second of two periods. From the waveforms of the previous CI run, every corner and level, the gain read from 10, 20, 30 and 100 ns agrees within 0.01 dB.
 - **power_down** raises PD for 100 ns, not 200, and ends 700 ns after the edge, not 1 us; the wake-up is 345 to 382 ns. **supply_ramp** ends 0.5 us after the ramp, not 1 us; the start-up is at most 103 ns. In both, a run too short for the output to settle fails its post script.
 
+With all of these, the clean-clone CI run of commit 8b76883 (2026-12-21, `CI=true bash .ci/run` with an empty HOME, nothing else running) took 13 min 30 s wall and 78.8 min of CPU time on the 8 cores, every configuration included.
+
 Benches
 -------
 
-- **Four negative margins summed into one.** The benches gathered the four devices' margins with `compose triode_all values $&tma $&tmb ...`, and ngspice reads a negative value after another as a subtraction. When all four were negative the p1db figure was their sum (-465.5 mV at ss_cold, 0.35 V, where the worst device was -120.5 mV), and a positive value followed by a smaller negative one would have read as a pass. No other row had a negative value in the clean-clone run of 2026-12-21 02:38, so no pass was false. The vectors are now filled by index in core_op, upconv, lo_leak and p1db, and a test refuses compose of measured values in any bench.
+- **Four negative margins summed into one.** The benches gathered the four devices' margins with `compose triode_all values $&tma $&tmb ...`, and ngspice reads a negative value after another as a subtraction. When all four were negative the p1db figure was their sum (-465.5 mV at ss_cold, 0.35 V, where the worst device was -120.5 mV), and a positive value followed by a smaller negative one would have read as a pass. The vectors are now filled by index in core_op, upconv, lo_leak and p1db, and a test refuses compose of measured values in any bench. The clean-clone runs before and after the fix (commits 8ac2044 and 8b76883, 2026-12-21) agree on the worst figure of every other row, so no pass was false.
 - **Settling read the IF.** The first settling figure compared the supply current in two halves of the IF period and read the IF-rate change of the balun's current as 2 to 3 % of drift. It now compares whole IF periods, and the sideband gain of the first IF period with the second (upconv).
 
 Choices that differ from the plan

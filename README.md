@@ -20,7 +20,7 @@ ALDEX is a double-balanced dual-gate direct up-conversion mixer for the transmit
 The tables are made by `make results` from the last whole run of each configuration. `signoff/aldex.toml` holds every row of the whole circuit, with the drawn core and balun simulated from their extracted layouts and the other blocks from their schematics; `signoff/aldex_core.toml` and `signoff/if_balun.toml` check each drawn block (DRC, LVS and one row on that block extracted). Each table gives the worst figure of each row over the corners (tt; ss at 1.71 V and -40 C; ss at 1.71 V and 85 C; ff at 1.89 V and -40 C, the last three with the resistor and MIM corners), the input common modes and, for the rows with samples, 16 fixed-seed mismatch samples at each. signoff's Status column says "on the schematic" for every row of the whole circuit, because the bias block and the two buffers, which the specification does not draw, are schematics; the Netlists column, added by `make results` from each bench's run, names the drawn blocks that the row's bench simulated from their extracted layouts.
 
 <!-- results:begin -->
-From `signoff run signoff/aldex.toml` (signoff 1.6c, 2026-12-21 02:51 UTC) in a checkout of commit 8ac2044, verdict OPEN; signoff labels the rows schematic. The Netlists column names the blocks that each row's bench simulated from their extracted layout; every other block is its schematic.
+From `signoff run signoff/aldex.toml` (signoff 1.6c, 2026-12-21 03:17 UTC) in a checkout of commit 8b76883, verdict OPEN; signoff labels the rows schematic. The Netlists column names the blocks that each row's bench simulated from their extracted layout; every other block is its schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
@@ -53,7 +53,7 @@ From `signoff run signoff/aldex.toml` (signoff 1.6c, 2026-12-21 02:51 UTC) in a 
 | Conversion gain under fixed-seed mismatch, every sample, from the isolation bench's run with the IF applied (transistors) | at least -6 | -2.1663 | dB | ss_hot if_cm=0.25 sample 10 | -2.1663 | -1.0995 | met on the schematic | aldex_core, if_balun extracted |
 | Sigma of the conversion gain from mismatch, 16 fixed-seed samples (transistors) | at most 0.3 | 0.30436 | dB | ss_hot if_cm=0.35, sigma of 16 samples | 0.30287 | 0.30436 | missed on the schematic | aldex_core, if_balun extracted |
 | Core lower devices stay in triode over one IF period under fixed-seed mismatch, every sample (transistors) | at least 0 | 12.146 | mV | ss_cold if_cm=0.35 sample 8 | 12.146 | 25.121 | met on the schematic | aldex_core, if_balun extracted |
-| Core lower devices, least VDSAT minus VDS over one IF period at -15 dBm (transistors) | at least 0 | -465.53 | mV | ss_cold if_cm=0.35 | -465.53 | 71.683 | missed on the schematic | aldex_core, if_balun extracted |
+| Core lower devices, least VDSAT minus VDS over one IF period at -15 dBm (transistors) | at least 0 | -120.54 | mV | ss_cold if_cm=0.35 | -120.54 | 71.683 | missed on the schematic | aldex_core, if_balun extracted |
 | Balun stage 1, least drain current of either side over one IF period at -15 dBm (transistors) | at least 0.1 | 1.1576 | mA | ss_cold if_cm=0.35 | 1.1576 | 1.2343 | met on the schematic | aldex_core, if_balun extracted |
 | Transformer primary as a winding, driven differentially, Q at 2.44 GHz (lumped model) | at least 7.76, at most 8.24 | 7.9996 |  | tt | 7.9996 | 7.9996 | met on the schematic | aldex_core extracted |
 | Transformer secondary, Q at 2.44 GHz (lumped model) | at least 7.76, at most 8.24 | 7.878 |  | tt | 7.878 | 7.878 | met on the schematic | aldex_core extracted |
@@ -64,13 +64,13 @@ From `signoff run signoff/aldex.toml` (signoff 1.6c, 2026-12-21 02:51 UTC) in a 
 | From PD falling to the conversion gain within 1 dB of its final value (transistors) | at most 1000 | 408.2 | ns | ss_cold | 363.11 | 408.2 | met on the schematic | aldex_core, if_balun extracted |
 | From VDD reaching 1.71 V on a 1 us ramp, PD low, to the conversion gain within 1 dB of its final value (transistors) | at most 1000 | 103.43 | ns | ff_cold | 8.2 | 103.43 | met on the schematic | aldex_core, if_balun extracted |
 
-From `signoff run signoff/aldex_core.toml` (signoff 1.6c, 2026-12-21 02:54 UTC) in a checkout of commit 8ac2044, verdict PASS; signoff labels the rows layout. The Netlists column names the blocks that each row's bench simulated from their extracted layout; every other block is its schematic.
+From `signoff run signoff/aldex_core.toml` (signoff 1.6c, 2026-12-21 03:20 UTC) in a checkout of commit 8b76883, verdict PASS; signoff labels the rows layout. The Netlists column names the blocks that each row's bench simulated from their extracted layout; every other block is its schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
 | Conversion gain, weaker sideband, 10 MHz IF at -25 dBm, LO 2.44 GHz at 0 dBm, with aldex_core extracted (transistors) | at least -6 | -1.4216 | dB | ss_hot if_cm=0.25 | -1.4216 | 9.4282 | met | aldex_core extracted |
 
-From `signoff run signoff/if_balun.toml` (signoff 1.6c, 2026-12-21 02:55 UTC) in a checkout of commit 8ac2044, verdict PASS; signoff labels the rows layout. The Netlists column names the blocks that each row's bench simulated from their extracted layout; every other block is its schematic.
+From `signoff run signoff/if_balun.toml` (signoff 1.6c, 2026-12-21 03:21 UTC) in a checkout of commit 8b76883, verdict PASS; signoff labels the rows layout. The Netlists column names the blocks that each row's bench simulated from their extracted layout; every other block is its schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
@@ -105,21 +105,21 @@ Voltage gain of each stage on the upper sideband at -25 dBm IF, from the upconv 
 <!-- stages:begin -->
 | Run | Balun | Core | Transformer | RF buffer | Weaker sideband (dB) |
 |---|---|---|---|---|---|
-| ff_cold_f_lo_2410000000.0, input common mode 0.25 | 5.8 | 0.306 | 0.752 | 2.23 | 8.29 |
-| ff_cold_f_lo_2473500000.0, input common mode 0.25 | 5.8 | 0.363 | 0.761 | 2.24 | 10 |
+| ff_cold, LO 2.41 GHz, input common mode 0.25 | 5.8 | 0.306 | 0.752 | 2.23 | 8.29 |
+| ff_cold, LO 2.4735 GHz, input common mode 0.25 | 5.8 | 0.363 | 0.761 | 2.24 | 10 |
 | ff_cold, input common mode 0.25 | 5.8 | 0.335 | 0.756 | 2.23 | 9.19 |
 | ff_cold, input common mode 0.35 | 5.86 | 0.335 | 0.756 | 2.23 | 9.29 |
-| ss_cold_f_lo_2410000000.0, input common mode 0.25 | 6.01 | 0.228 | 0.766 | 1.49 | 3.89 |
-| ss_cold_f_lo_2473500000.0, input common mode 0.25 | 6.01 | 0.184 | 0.774 | 1.49 | 2.13 |
+| ss_cold, LO 2.41 GHz, input common mode 0.25 | 6.01 | 0.228 | 0.766 | 1.49 | 3.89 |
+| ss_cold, LO 2.4735 GHz, input common mode 0.25 | 6.01 | 0.184 | 0.774 | 1.49 | 2.13 |
 | ss_cold, input common mode 0.25 | 6.01 | 0.208 | 0.77 | 1.49 | 3.13 |
 | ss_cold, input common mode 0.35 | 6.12 | 0.208 | 0.77 | 1.49 | 3.31 |
-| ss_hot_f_lo_2410000000.0, input common mode 0.25 | 5.5 | 0.128 | 0.766 | 1.63 | -0.661 |
-| ss_hot_f_lo_2473500000.0, input common mode 0.25 | 5.5 | 0.102 | 0.775 | 1.62 | -2.51 |
+| ss_hot, LO 2.41 GHz, input common mode 0.25 | 5.5 | 0.128 | 0.766 | 1.63 | -0.661 |
+| ss_hot, LO 2.4735 GHz, input common mode 0.25 | 5.5 | 0.102 | 0.775 | 1.62 | -2.51 |
 | ss_hot, input common mode 0.25 | 5.5 | 0.116 | 0.77 | 1.63 | -1.46 |
 | ss_hot, input common mode 0.35 | 5.57 | 0.116 | 0.77 | 1.63 | -1.35 |
 | tt | 5.68 | 0.222 | 0.763 | 1.75 | 4.38 |
-| tt_f_lo_2410000000.0, input common mode 0.25 | 5.65 | 0.219 | 0.759 | 1.74 | 4.05 |
-| tt_f_lo_2473500000.0, input common mode 0.25 | 5.65 | 0.218 | 0.768 | 1.75 | 4.3 |
+| tt, LO 2.41 GHz, input common mode 0.25 | 5.65 | 0.219 | 0.759 | 1.74 | 4.05 |
+| tt, LO 2.4735 GHz, input common mode 0.25 | 5.65 | 0.218 | 0.768 | 1.75 | 4.3 |
 | tt, input common mode 0.25 | 5.65 | 0.222 | 0.763 | 1.75 | 4.33 |
 | tt, input common mode 0.35 | 5.71 | 0.222 | 0.763 | 1.75 | 4.45 |
 <!-- stages:end -->
