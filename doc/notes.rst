@@ -96,7 +96,7 @@ The clean-clone CI run of 2026-12-20 took 47.5 minutes against the 30 that the c
 - **Largest step 1/(40 f_lo), 10.25 ps, in place of 5 ps** (upconv, p1db, lo_leak): gain 4.316 against 4.307 dB, spur 47.45 against 47.44 dB, at 0.25 V. It saved only about 10 %, because the error control, not the largest step, sets most steps.
 - **ngspice's default reltol of 1e-3 in place of 1e-4**: at 0.25 V the gain moved by 0.002, 0.013 and 0.014 dB (2.44, 2.41 and 2.4735 GHz), the LO +/- 2 IF spur by up to 0.75 dB (46.8 against 47.6 dB at 2.4735 GHz, 35 dB limit), and in lo_leak with three samples at each common mode the isolation by at most 0.11 dB and the gain by at most 0.015 dB. The transient runs take about 40 % less time.
 - **p1db reads one IF period after 10 ns** of settling, as lo_leak does, in place of the second of two periods. From the waveforms of the previous CI run, every corner and level, the gain read from 10, 20, 30 and 100 ns agrees within 0.01 dB.
-- **power_down** raises PD for 100 ns, not 200, and ends 700 ns after the edge, not 1 us; the wake-up is 345 to 382 ns. **supply_ramp** ends 0.5 us after the ramp, not 1 us; the start-up is at most 103 ns. In both, a run too short for the output to settle fails its post script.
+- **power_down** raises PD for 100 ns, not 200, and ends 700 ns after the edge, not 1 us; the wake-up is 363 to 408 ns (clean-clone run of 8b76883). **supply_ramp** ends 0.5 us after the ramp, not 1 us; the start-up is at most 103 ns. In both, a run too short for the output to settle fails its post script.
 
 With all of these, the clean-clone CI run of commit 8b76883 (2026-12-21, `CI=true bash .ci/run` with an empty HOME, nothing else running) took 13 min 30 s wall and 78.8 min of CPU time on the 8 cores, every configuration included.
 
