@@ -11,10 +11,8 @@ STAGES = ["stage_balun", "stage_core", "stage_transformer", "stage_buffer", "gai
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
-def run_line(run_folder):
-    report_path = run_folder / "report.json"
-    report = json.loads(report_path.read_text())
-    when = datetime.fromtimestamp(report_path.stat().st_mtime, timezone.utc)
+def run_line(run_folder, report):
+    when = datetime.fromtimestamp((run_folder / "report.json").stat().st_mtime, timezone.utc)
     with open(run_folder / "spec" / "values.csv", newline="") as file:
         netlists = sorted({row["netlist"] for row in csv.DictReader(file)})
     if not netlists:
@@ -44,20 +42,23 @@ def spec_rows(config_path):
     return rows
 
 
-def extracted_blocks(run_folder, bench):
-    """The blocks that a bench's first run simulated from their extracted netlists."""
+def extracted_blocks(run_folder):
+    """For each bench, the blocks that its first run simulated from their extracted netlists."""
     extracted = {path.name[:-len(".spice")] for path in (run_folder / "netlists").glob("*.spice")
                  if not path.name.endswith(".schematic.spice")}
-    folders = sorted((run_folder / "spec" / bench).glob("*/cells.spice"))
-    if not folders:
-        return None
-    cells = re.findall(r"^\.subckt\s+(\S+)", folders[0].read_text(), re.MULTILINE | re.IGNORECASE)
-    return sorted(cell for cell in set(cells) if cell in extracted)
+    blocks = {}
+    for bench in (run_folder / "spec").iterdir():
+        folders = sorted(bench.glob("*/cells.spice"))
+        if folders:
+            cells = re.findall(r"^\.subckt\s+(\S+)", folders[0].read_text(), re.MULTILINE | re.IGNORECASE)
+            blocks[bench.name] = sorted(cell for cell in set(cells) if cell in extracted)
+    return blocks
 
 
 def with_netlists(table, run_folder, config_path):
     """signoff's table with a column naming the extracted blocks behind each row."""
     rows = spec_rows(config_path)
+    blocks_of = extracted_blocks(run_folder)
     lines = table.splitlines()
     out = [lines[0].rstrip() + " Netlists |", lines[1].rstrip() + "---|"]
     for line in lines[2:]:
@@ -65,7 +66,7 @@ def with_netlists(table, run_folder, config_path):
         figure = rows.get(about)
         if figure is None:
             raise SystemExit(f"{config_path}: no [[spec]] row is about {about!r}")
-        blocks = extracted_blocks(run_folder, figure.split(".")[0])
+        blocks = blocks_of.get(figure.split(".")[0])
         if blocks is None:
             note = "not run"
         elif blocks:
@@ -82,7 +83,7 @@ def results_table(run_folder):
         raise SystemExit(f"{run_folder}/spec/table.md is not the table of a spec run")
     report = json.loads((run_folder / "report.json").read_text())
     table = with_netlists(table, run_folder, Path("signoff") / f"{report['name']}.toml")
-    return f"{run_line(run_folder)}\n\n{table}"
+    return f"{run_line(run_folder, report)}\n\n{table}"
 
 
 def stage_table(run_folder):
