@@ -5,7 +5,7 @@ PACKAGES := build/python-packages.stamp
 CROSSINGS := ss_cold_plow,ss_hot_plow,ff_hot_lowvdd,ff_cold_phigh
 CROSSING_BENCHES := core_op balun_ac balun_loop cmfb_loop rf_k xfmr upconv
 
-.PHONY: upconv test layout extract signoff results crossings clean
+.PHONY: upconv test layout extract signoff results crossings midnode clean
 
 # Main job: the up-conversion bench at the typical corner
 upconv: $(PACKAGES) extract
@@ -46,6 +46,18 @@ results:
 # Each block's shortest bench at the crossings of the ranges, once, outside CI
 crossings: $(PACKAGES) extract
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings
+
+# The up-conversion gain with and without spirals at the core's middle nodes, outside CI.
+# Pinning f_lo keeps the band rows of upconv from adding runs at the band's ends.
+MIDNODE_SWEEP := 29.4e-9,42e-9,58.8e-9,84e-9
+
+midnode: $(PACKAGES) extract
+	mkdir -p build/midnode
+	signoff sim benches/midnode.toml upconv midnode --corner tt,ss_hot,ff_cold --at if_cm=0.25,0.35 \
+	    --at f_lo=2.44e9 -j 2 --out build/midnode/corners > build/midnode/corners.log
+	signoff sim benches/midnode.toml midnode --corner tt --at if_cm=0.25 --at lmid=$(MIDNODE_SWEEP) \
+	    -j 2 --out build/midnode/sweep > build/midnode/sweep.log
+	$(PYTHON) -m aldex.midnode build/midnode/corners.log build/midnode/sweep.log
 
 clean:
 	rm -rf build
