@@ -5,7 +5,7 @@ PACKAGES := build/python-packages.stamp
 CROSSINGS := ss_cold_plow,ss_hot_plow,ff_hot_lowvdd,ff_cold_phigh
 CROSSING_BENCHES := core_op balun_ac balun_loop cmfb_loop rf_k xfmr upconv
 
-.PHONY: upconv test layout extract signoff results crossings clean
+.PHONY: upconv test layout extract signoff results crossings touchstone plots clean
 
 # Main job: the up-conversion bench at the typical corner
 upconv: $(PACKAGES) extract
@@ -46,6 +46,20 @@ results:
 # Each block's shortest bench at the crossings of the ranges, once, outside CI
 crossings: $(PACKAGES) extract
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings
+
+# IF input and RF output S-parameters at the sign-off corners, outside CI
+CORNERS := tt,ss_cold,ss_hot,ff_cold
+JOBS ?= 2
+
+touchstone: $(PACKAGES) extract
+	signoff sim benches/sparams.toml sp_if sp_rf --corner $(CORNERS) --at if_cm=0.25,0.35 -j $(JOBS) --out build/sparams
+	$(PYTHON) -m aldex.touchstone build/sparams build/touchstone
+
+# Datasheet figures from a whole run of signoff/aldex.toml; RUN_NAME goes in each footer
+PLOT_RUN ?= build/signoff/aldex
+
+plots: $(PACKAGES)
+	$(PYTHON) -m aldex.plots $(PLOT_RUN) doc $(if $(RUN_NAME),--run-name "$(RUN_NAME)")
 
 clean:
 	rm -rf build

@@ -44,6 +44,7 @@ echo "phase_error_10m_deg = $&ph10"
 echo "phase_error_50m_deg = $&ph50"
 echo "diff_gain_10m = $&gain10"
 set match_p_min = $&match_p_min
+wrdata balun_ifp.txt imbalance phase_error match_p
 
 * IFN driven
 alter vsrcp acmag=0
@@ -51,6 +52,7 @@ alter vsrcn acmag=1
 ac dec 50 1k 100meg
 let match_n = -db(2*v(ifn)-1)
 meas ac match_n_min min match_n from=1k to=50meg
+wrdata balun_ifn.txt match_n
 let worst = $match_p_min
 if match_n_min < worst
   let worst = match_n_min
