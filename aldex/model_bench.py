@@ -573,6 +573,8 @@ def main():
             p1db, p1db_bound = bound.level_dbm, 1
         envelope_gain = abs(chain.series()[1])
         floor = model.noise_floor_dbm_hz(envelope_gain, middle_density**2, direct_density**2)
+        converted = model.noise_floor_dbm_hz(envelope_gain, middle_density**2, 0.0)
+        direct = model.noise_floor_dbm_hz(0.0, 0.0, direct_density**2)
         lo_peak, imbalance_db, phase_deg = feedthrough(rows, gate_offset)
         write_curves(large, run.folder / "model_curves.csv")
     except (BenchError, ModelError, tones.WaveformError) as error:
@@ -583,6 +585,8 @@ def main():
         "iip3_dbm": iip3,
         "gain_error_db": model_gain - circuit_gain,
         "noise_floor_dbm_hz": floor,
+        "noise_converted_dbm_hz": converted,
+        "noise_direct_dbm_hz": direct,
         "model_gain_db": model_gain,
         "circuit_gain_db": circuit_gain,
         "model_p1db_dbm": p1db,

@@ -7,6 +7,9 @@ import tomllib
 from datetime import datetime, timezone
 from pathlib import Path
 
+from aldex import model
+
+DATASHEET = Path("doc/datasheet.rst")
 STAGES = ["stage_balun", "stage_core", "stage_transformer", "stage_buffer", "gain_db"]
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
@@ -107,10 +110,84 @@ def stage_table(run_folder):
     return "\n".join(lines)
 
 
-def replace_block(text, name, body):
-    begin, end = f"<!-- {name}:begin -->", f"<!-- {name}:end -->"
+def run_figures(folder, log):
+    figures = {}
+    for line in (folder / log).read_text().splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match[1]] = float(match[2])
+    return figures
+
+
+def datasheet_table(run_folder):
+    """Every row of the whole circuit as an RST list table, with where its figure comes from."""
+    table = with_netlists((run_folder / "spec" / "table.md").read_text().strip(), run_folder,
+                          Path("signoff") / "aldex.toml")
+    rows = spec_rows(Path("signoff") / "aldex.toml")
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - Row", "     - Limit", "     - Worst", "     - At", "     - Status", "     - From"]
+    for line in table.splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        about, limit, worst, unit, where, _, _, status, netlists = cells
+        bench = rows[about].split(".")[0]
+        if bench == "model":
+            source = f"model, from block runs with {netlists}"
+        elif netlists == "schematic":
+            source = "schematic"
+        else:
+            source = f"transistors, {netlists}, other blocks schematic"
+        lines += [f"   * - {about}", f"     - {limit} {unit}", f"     - {worst} {unit}", f"     - {where}",
+                  f"     - {status}", f"     - {source}"]
+    return "\n".join(lines)
+
+
+MODEL_FIGURES = [
+    ("iip3_dbm", "IIP3 (dBm)", "min"),
+    ("model_p1db_dbm", "Input P1dB (dBm)", "min"),
+    ("gain_error_db", "Gain, model minus transistors (dB)", "max"),
+    ("noise_floor_dbm_hz", "Noise floor (dBm/Hz)", "max"),
+    ("noise_converted_dbm_hz", "of which converted (dBm/Hz)", "max"),
+    ("lo_feedthrough_dbm", "LO feedthrough (dBm)", "max"),
+    ("circuit_lo_feedthrough_dbm", "LO, short transistor run (dBm)", "max"),
+]
+
+
+def model_table(run_folder):
+    """The model's figures at every corner and common mode, and the worst of each, as an RST list table."""
+    folders = sorted((run_folder / "spec" / "model").iterdir())
+    if not folders:
+        raise SystemExit(f"{run_folder}: no model runs")
+    runs = {folder.name: run_figures(folder, "command.log") for folder in folders}
+    for name, figures in runs.items():
+        missing = [figure for figure, _, _ in MODEL_FIGURES if figure not in figures]
+        if missing:
+            raise SystemExit(f"{run_folder}/spec/model/{name}/command.log: no {', '.join(missing)}")
+    for name, figures in runs.items():
+        if figures.get("model_p1db_bound"):
+            raise SystemExit(f"model run {name}: the P1dB lies beyond the fitted range")
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Run"]
+    lines += [f"     - {label}" for _, label, _ in MODEL_FIGURES]
+    for name, figures in runs.items():
+        lines.append(f"   * - {name.replace('_if_cm_', ', ')} V")
+        lines += [f"     - {figures[figure]:.2f}" for figure, _, _ in MODEL_FIGURES]
+    lines.append("   * - Worst")
+    for figure, _, sense in MODEL_FIGURES:
+        where, value = model.worst({name: figures[figure] for name, figures in runs.items()}, sense)
+        if figure == "gain_error_db":
+            where, value = model.worst({name: abs(figures[figure]) for name, figures in runs.items()}, "max")
+            value = runs[where][figure]
+        lines.append(f"     - {value:.2f} ({where.replace('_if_cm_', ', ')} V)")
+    return "\n".join(lines)
+
+
+def replace_block(text, name, body, rst=False):
+    begin, end = (f".. {name}:begin", f".. {name}:end") if rst else (f"<!-- {name}:begin -->", f"<!-- {name}:end -->")
     if begin not in text or end not in text:
-        raise SystemExit(f"README: the {name} markers are missing")
+        raise SystemExit(f"the {name} markers are missing")
+    if rst:
+        head, rest = text.split(begin, 1)
+        _, tail = rest.split(end, 1)
+        return f"{head}{begin}\n\n{body}\n\n{end}{tail}"
     head, rest = text.split(begin, 1)
     _, tail = rest.split(end, 1)
     return f"{head}{begin}\n{body}\n{end}{tail}"
@@ -124,6 +201,14 @@ def main(argv):
     text = replace_block(text, "results", "\n\n".join(results_table(folder) for folder in run_folders))
     text = replace_block(text, "stages", stage_table(run_folders[0]))
     readme.write_text(text)
+
+    sheet = DATASHEET.read_text()
+    line = run_line(run_folders[0], json.loads((run_folders[0] / "report.json").read_text()))
+    sheet = replace_block(sheet, "run", line.replace("`", "``"),
+                          rst=True)
+    sheet = replace_block(sheet, "results", datasheet_table(run_folders[0]), rst=True)
+    sheet = replace_block(sheet, "model", model_table(run_folders[0]), rst=True)
+    DATASHEET.write_text(sheet)
 
 
 if __name__ == "__main__":

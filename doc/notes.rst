@@ -104,7 +104,20 @@ Benches
 -------
 
 - **Four negative margins summed into one.** The benches gathered the four devices' margins with `compose triode_all values $&tma $&tmb ...`, and ngspice reads a negative value after another as a subtraction. When all four were negative the p1db figure was their sum (-465.5 mV at ss_cold, 0.35 V, where the worst device was -120.5 mV), and a positive value followed by a smaller negative one would have read as a pass. The vectors are now filled by index in core_op, upconv, lo_leak and p1db, and a test refuses compose of measured values in any bench. The clean-clone runs before and after the fix (commits 8ac2044 and 8b76883, 2026-12-21) agree on the worst figure of every other row, so no pass was false.
+- **Parameters in expressions.** ngspice's ``.param`` expressions do not know pi, so the middle-node bench writes the constant out.
+- **Band rows follow a bench.** ``signoff sim ... --at if_cm=...`` on upconv also ran the band's LO frequencies of conversion_gain_band, so ``make midnode`` pins f_lo to 2.44 GHz.
+- **The S-parameter analysis needs two ports.** ngspice's ``.sp`` refuses a single port, so the RF output bench uses the IFP termination as its second port and keeps only S11.
 - **Settling read the IF.** The first settling figure compared the supply current in two halves of the IF period and read the IF-rate change of the balun's current as 2 to 3 % of drift. It now compares whole IF periods, and the sideband gain of the first IF period with the second (upconv).
+
+Behavioural model
+-----------------
+
+- **Hand runs of the model's decks gave 1 dB more gain.** A deck run by hand gave 5.36 dB at tt where the bench gives 4.34 dB. Without signoff's start-up file ngspice runs with no compatibility mode, and the kit needs its hsa mode. The model bench runs its decks under the start-up file that signoff passes in SPICE_USERINIT_DIR and stops when it is missing.
+- **The IF staircase through the balun did not settle.** Steps of the IF EMF held for 6 ns moved the core's IF gates for several ns more, and RFOUT still moved by 60 % of its largest envelope at the last step (tt, scratch bench). The balun's static transfer now comes from DC sweeps, and the staircase drives the core's IF gates directly, with the balun left in place on its own nodes.
+- **Fitted third-order terms were not repeatable.** The core's a3 from polynomial fits of the staircase ranged from 0.09 to 0.33 with the fit's range and degree, and the balun's from -1.4 to 4.5 (tt). The balun's a3 settled at 3.04 with a fit of degree 7 to 9 over +/-0.1 V. The core's and the RF buffer's series now come from clean tones (a cosine between the IF gates, and a double-sideband current into the primary), read from the first three harmonics of the envelope, which an FFT over one IF period resolves well below the fit's scatter. With the buffer's fitted series the IIP3 at ss_cold, 0.35 V was -6.1 dBm; with its harmonic series it is -5.7 dBm.
+- **A cubic chain did not compress.** At tt every stage's a3 is positive (the gain expands, as the p1db bench also shows at -15 dBm), so the chain cut at the cube never reached 1 dB of compression. The compression and two-tone curves use fits of degree 7 to 9 over the wider range, and stop where a stage's input leaves the range that its fit has seen.
+- **The LO feedthrough came out 19 dB high.** The gain after the core was first fitted against the primary's complex envelope, whose imaginary part the fit dropped; the model gave -35.2 dBm where the short run of the whole circuit gives -54.0 dBm (tt). It is now taken against the IF gate voltage, and the two agree within 0.5 dB at every corner.
+- **The second circuit fault.** An RF buffer bias replica drawn twice as wide as one amplifier finger halves the amplifier's current. It takes the IIP3 to -9.3 and -9.5 dBm at ss_cold (model bench, both common modes), past the -8 dBm limit, while the gain stays above -6 dB, so only the model's row catches it (tests/faults/rf_buffer_replica_width.patch).
 
 Choices that differ from the plan
 ---------------------------------

@@ -1,0 +1,219 @@
+ALDEX datasheet
+===============
+
+ALDEX is a double-balanced dual-gate direct up-conversion mixer for the transmitter of a
+low-power 2.4 GHz ISM radio, on SKY130 with 1.8 V devices. It takes a single-ended, DC-coupled
+baseband input and a 0 dBm differential LO, and drives a single-ended 50 ohm RF output. Each of
+the core's four cells stacks two nfets. The lower device takes the IF and is held in triode, and
+the upper device takes the LO and sits in saturation, so the LO moves the lower device's drain
+and with it its transconductance.
+
+::
+
+               +-------------+  IFGP/IFGN +----------+ PRIP/PRIN +-----------+
+    IFP  o---->|  if_balun   |===========>| aldex_   |==[XFMR]==>| rf_buffer |--o RFOUT 50R
+    IFN  o---->| CG, PMOS    |  DC, at    | core     | CT to VDD | cascoded  |
+               | pair + tail |  VIFB      | 8 nfet   |           | CS, match |
+               | x-feedback  |            +----------+           +-----------+
+               +-------------+                ^^ LOBP/LOBN, AC-coupled in the core
+    LOP  o---->[ lo_buffer: nfet pair, tail, 2 nH + MIM tanks ]
+    LON  o---->
+    IBIAS o-->[ aldex_bias: mirrors, replica dual-gate cell, overdrive-tracking reference, PD ]
+    PD    o-->       VIFB, VLOB, IBAL, ILO, IRF, PDH to every block
+
+The IF balun is a common-gate stage matched to 50 ohm followed by a degenerated PMOS
+common-source pair with resistive cross-feedback. It drives the core's IF gates directly at the
+bias VIFB. The core's drains feed a centre-tapped transformer (Q 8, coupling 0.7) tuned by a MIM
+inside the core, whose single-ended secondary drives a cascoded common-source buffer matched to
+50 ohm. The LO buffer is a differential common-source pair with 2 nH tanks. Every spiral is a
+lumped model with a Q of 8 outside the drawn blocks. The core and the balun are drawn in Magic and
+simulated from their extracted layouts; the bias block and the two buffers are schematics.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.71 to 1.89 V
+   * - IFP, IFN
+     - input
+     - baseband, 50 ohm each, DC-coupled, common mode 0.25 to 0.35 V. For single-ended drive IFN
+       is terminated with 50 ohm at the common mode. Each pin draws 1.2 to 1.5 mA from its source
+   * - LOP, LON
+     - input
+     - LO, 2.400 to 2.4835 GHz, 0 dBm from 100 ohm differential, AC-coupled on chip
+   * - RFOUT
+     - output
+     - single-ended 50 ohm, AC-coupled
+   * - IBIAS
+     - input
+     - 50 uA sourced into the pin
+   * - PD
+     - input
+     - power-down, active high, 1.8 V CMOS levels
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - Supply
+     - 1.71 to 1.89 V
+   * - Temperature
+     - -40 to 85 C
+   * - IF input common mode
+     - 0.25 to 0.35 V
+   * - IF
+     - 10 MHz in every figure below; the balun is held to its balance at 10 and 50 MHz
+   * - LO
+     - 0 dBm differential, 2.410 to 2.4735 GHz, so that both sidebands of a 10 MHz IF stay in band
+   * - Sign-off corners
+     - tt (1.8 V, 27 C); ss at 1.71 V and -40 C; ss at 1.71 V and 85 C; ff at 1.89 V and -40 C,
+       the last three with the resistor and MIM corners
+
+Performance
+-----------
+
+Every row of the specification and every project row is listed below with its worst figure over
+the corners, the input common modes and, for the rows with samples, 16 fixed-seed mismatch samples.
+The table is written by ``make results`` from this run:
+
+.. run:begin
+
+.. run:end
+
+The From column says whether a figure comes from the transistors (with the core and balun from
+their extracted layouts) or from the model. The model's own figures run from the same block
+simulations.
+
+.. results:begin
+
+.. results:end
+
+Behavioural model
+-----------------
+
+The model (``aldex/model.py``) describes the chain of balun, core, transformer and RF buffer as
+memoryless power series, each stage a small-signal gain with its second- and third-order terms.
+The core, transformer and buffer act on the envelope of the LO-frequency signal at their ports.
+From the cascaded series it gives the conversion gain and the IIP3; a wider fit of each stage gives
+the compression and the two-tone curves, up to the input level that the fits cover. Its parameters
+come from block runs made by the model bench itself, at each corner and common mode, on the same
+netlists as the sign-off run:
+
+- the balun's static transfer from two DC sweeps of the IF input (a narrow one for the series, a
+  wide one for compression), scaled by its gain at 10 MHz against 1 kHz from an AC run;
+- the core's series from a clean 10 MHz tone applied between its IF gates (the balun stays in place
+  on its own nodes), read from the envelope's first three harmonics at the primary;
+- the RF buffer's series from a double-sideband current driven into the primary, read the same way
+  at RFOUT, and the transformer's gain from the core's run;
+- the large-signal fits of the core and the buffer from a staircase of IF gate voltages under the LO.
+
+The same bench makes a short run of the whole circuit at -25 dBm and prints the model's gain minus
+the transistors' (``gain_error_db``). The LO feedthrough is the core's unbalanced LO at the primary,
+from the imbalance of its LO gates and its own halves, plus the balun's offset converted as the IF is.
+
+ngspice has no periodic noise analysis, so the noise floor is an estimate. The noise at the core's
+middle nodes at 10 MHz, from ``.noise`` at the bias point and referred to the IF source, is taken to
+be converted as the IF is, and the noise already at 2.45 GHz at RFOUT is added. The 50 ohm load is
+noiseless, and the bench checks that the kit's poly resistors make their thermal noise in ``.noise``.
+
+.. model:begin
+
+.. model:end
+
+Main curves
+-----------
+
+.. image:: gain_band.png
+
+.. image:: compression.png
+
+.. image:: lo_isolation.png
+
+.. image:: balun_response.png
+
+.. image:: rf_spectrum.png
+
+Middle-node inductor
+--------------------
+
+No inductor is placed at the node between the stacked devices. That node is set by the upper
+device's source conductance and the triode lower device, about 18 mS against 190 fF at tt, so its
+pole lies near 15 GHz and a spiral has little to resonate. ``make midnode`` runs the up-conversion
+bench with a 42 nH, Q 8 spiral (80.5 ohm) between the middle nodes of cells A and C and another
+between B and D, each pair with the same IF gate and opposite LO gates, so that no DC or IF current
+flows in the spirals. Each route to the spiral is estimated at 4 ohm and 20 fF. The figures below
+are from ``make midnode`` on commit 33d249f (2026-12-21), whose circuit is that of this datasheet:
+weaker-sideband gain, core and balun extracted, LO at 2.44 GHz, -25 dBm IF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Common mode
+     - Without (dB)
+     - With spirals (dB)
+     - Difference (dB)
+   * - tt
+     - 0.25 V
+     - 4.33
+     - 4.29
+     - -0.05
+   * - tt
+     - 0.35 V
+     - 4.45
+     - 4.40
+     - -0.06
+   * - ss_hot
+     - 0.25 V
+     - -1.46
+     - -1.30
+     - +0.16
+   * - ss_hot
+     - 0.35 V
+     - -1.35
+     - -1.18
+     - +0.17
+   * - ff_cold
+     - 0.25 V
+     - 9.19
+     - 9.07
+     - -0.12
+   * - ff_cold
+     - 0.35 V
+     - 9.29
+     - 9.17
+     - -0.12
+
+At tt, 0.25 V, spirals of 29.4, 42, 58.8 and 84 nH gave -0.26, -0.05, +0.02 and +0.04 dB against
+none. The spirals add 0.17 dB at ss_hot, the corner of least gain, and cost 0.05 to 0.12 dB at tt
+and ff_cold. We leave them out: 0.17 dB does not pay for two 42 nH spirals routed out of the drawn
+core, and spirals that large sit near their own self-resonance, which the lumped model leaves out.
+
+Matching
+--------
+
+``make touchstone`` writes the IF input (IFP and IFN, a two-port) and the RF output (a one-port,
+the LO and IF sources at rest) at every sign-off corner and both common modes as Touchstone files
+under ``build/touchstone``, from ngspice's ``.sp`` analysis and scikit-rf. In ``make touchstone`` on
+commit e313288 (2026-12-21), whose circuit is that of this datasheet (core and balun extracted), the
+IF input return loss was at least 17.4 dB from 100 kHz to 50 MHz (ff at -40 C,
+0.25 V, IFN at 50 MHz), and the RF output's S22 at most -14.3 dB from 2.400 to 2.4835 GHz (ss at
+85 C, at 2.4835 GHz). No limit of the specification applies to S22.
+
+Layout
+------
+
+.. image:: aldex_core.png
+
+.. image:: if_balun.png

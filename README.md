@@ -137,6 +137,11 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 | `make signoff` | the layouts and joined netlists, then a whole sign-off run of every configuration in `signoff/` |
 | `make results` | rewrites the tables above from the last whole runs |
 | `make crossings` | each block's shortest benches at the crossings of the ranges beyond the sign-off corners, once, outside CI (`benches/crossings.toml`) |
+| `make midnode` | the up-conversion gain with and without spirals at the core's middle nodes, at tt, ss_hot and ff_cold, outside CI (`benches/midnode.toml`) |
+| `make touchstone` | Touchstone files of the IF input and RF output match at every sign-off corner, under `build/touchstone`, outside CI (`benches/sparams.toml`) |
+| `make plots` | the datasheet's curves in `doc/` from a whole run (`PLOT_RUN`, by default `build/signoff/aldex`; `RUN_NAME` names it in each footer) |
+
+The datasheet, `doc/datasheet.rst`, gives every row with its source, the model's figures at each corner, the main curves, the middle-node inductor study and the matching. `make results` writes its tables from the same run as the tables above.
 
 `make upconv` and `make test` install the Python packages of `requirements.txt` first, and `make upconv` builds the layouts and joined netlists. CI (`.ci/run`) runs `make test` and `make extract`, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails on a verdict other than SIGNOFF PASS or OPEN.
 
@@ -147,7 +152,7 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 | spice/ | one subcircuit a block, and the top level `aldex.spice` with the spirals, the transformer and the wire loads |
 | layout/ | one Magic script for each drawn block (aldex_core, if_balun) |
 | benches/ | ngspice decks, one a bench |
-| aldex/ | tone extraction, the compression fit, the benches' post scripts and the finger joining of extracted netlists |
+| aldex/ | tone extraction, the compression fit, the benches' post scripts, the behavioural model and its bench, the finger joining of extracted netlists, and the scripts of the results, plots and Touchstone files |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | tests of the measurement code, their inputs and the planted faults |
-| doc/ | the design review table, the design notes, the layout pictures and their script |
+| doc/ | the datasheet with its curves, the design review table, the design notes, the layout pictures and their script |
