@@ -9,6 +9,7 @@ BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 ONE_DB = 10 ** (-1 / 20)
 SAMPLES = 512  # points of one IF period for the describing functions
+SPAN_MARGIN = 0.02
 
 
 class ModelError(ValueError):
@@ -31,7 +32,9 @@ class Stage:
 
     A small-signal stage carries a0 to a3. A large-signal stage carries the
     higher orders of a fit over a wider range too, and its span: the largest
-    input, either side of zero, that the fit has seen.
+    input, either side of zero, that the fit has seen. It takes inputs up to
+    SPAN_MARGIN beyond that, because the stage before it reaches its own span's
+    end through its fit and the transformer's gain, which can land a little past the samples.
     """
 
     def __init__(self, name, coefficients, span=None):
@@ -67,7 +70,7 @@ class Stage:
         return Polynomial(self.coefficients)
 
     def __call__(self, x):
-        if self.span is not None and np.max(np.abs(x)) > self.span * (1 + 1e-9):
+        if self.span is not None and np.max(np.abs(x)) > self.span * (1 + SPAN_MARGIN):
             raise RangeError(f"stage {self.name}: input {np.max(np.abs(x)):.4g} beyond its fitted span "
                              f"{self.span:.4g}")
         return self.polynomial(x)

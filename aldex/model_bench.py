@@ -45,7 +45,6 @@ HOLD = 20
 WINDOW = 5
 RAMP = 0.2e-9
 SETTLE_FRACTION = 0.01  # of the largest RFOUT envelope, window against the one before
-FIT_DEGREE = 5  # small-signal series of the RF buffer
 LARGE_DEGREE = 7  # core and RF buffer over the whole staircase
 
 # Chain run: as the up-conversion bench, one IF period after 20 ns
@@ -365,12 +364,7 @@ def phasors(waveform, start, stop):
     """DC level and LO phasor of a window, with the phase taken from time zero."""
     first = int(round((start - waveform.time[0]) / waveform.step))
     last = int(round((stop - waveform.time[0]) / waveform.step))
-    if first < 0 or last > len(waveform.time) or last - first < WINDOW * 40 - 1:
-        raise BenchError(f"{waveform.source}: window {start:.4g} to {stop:.4g} s is not in the data")
-    time = waveform.time[first:last]
-    value = waveform.value[first:last]
-    rotation = np.exp(-2j * np.pi * F_LO * time)
-    return value.mean(), 2 * np.mean(value * rotation)
+    return waveform.value[first:last].mean(), phasor(waveform, F_LO, start, stop)
 
 
 def read_table(path, columns):
@@ -442,10 +436,14 @@ def envelope_harmonics(waveform, orders=(1, 2, 3)):
 
 
 def phasor(waveform, frequency, start, stop):
+    """Peak phasor of one tone over a window of whole periods, with the phase taken from time zero."""
     first = int(round((start - waveform.time[0]) / waveform.step))
     last = int(round((stop - waveform.time[0]) / waveform.step))
     if first < 0 or last > len(waveform.time) or last - first < 2:
         raise BenchError(f"{waveform.source}: window {start:.4g} to {stop:.4g} s is not in the data")
+    cycles = (last - first) * waveform.step * frequency
+    if abs(cycles - round(cycles)) > 1e-3 or round(cycles) < 1:
+        raise BenchError(f"{waveform.source}: the window holds {cycles:.4f} periods of {frequency:.6g} Hz")
     time = waveform.time[first:last]
     return 2 * np.mean(waveform.value[first:last] * np.exp(-2j * np.pi * frequency * time))
 
@@ -517,17 +515,27 @@ def feedthrough(rows, gate_offset):
     return lo_peak, imbalance_db, phase_deg
 
 
-def write_curves(chain, path):
-    """Two-tone curves of the large-signal chain, up to the last level that its fits cover."""
-    lines = ["pin_dbm,fund_dbm,im3_dbm"]
+def write_curves(chain, large, path):
+    """One-tone output of the large-signal chain, and the two-tone wanted and IM3 outputs of the
+    small-signal series, per tone. Each column stops where its description does: the large-signal
+    chain where its fits end, the series where it strays 1 dB from linear."""
+    lines = ["pin_dbm,one_tone_dbm,fund_dbm,im3_dbm"]
+    gain = model.small_signal_gain_db(chain)
+    counts = [0, 0]
     for level in CURVE_LEVELS_DBM:
         try:
-            fund, im3 = model.two_tone(chain, level)
+            one_tone = f"{model.conversion_gain_db(large, level) + level:.4f}"
+            counts[0] += 1
         except model.RangeError:
-            break
-        lines.append(f"{level:.2f},{fund:.4f},{im3:.4f}")
-    if len(lines) < 11:
-        raise BenchError(f"{path}: the fits cover too few levels for the curves")
+            one_tone = ""
+        fund, im3 = model.two_tone(chain, level)
+        series = ""
+        if abs(fund - level - gain) <= 1.0:
+            series = f"{fund:.4f},{im3:.4f}"
+            counts[1] += 1
+        lines.append(f"{level:.2f},{one_tone},{series or ','}")
+    if min(counts) < 11:
+        raise BenchError(f"{path}: the model covers too few levels for the curves")
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -576,7 +584,7 @@ def main():
         converted = model.noise_floor_dbm_hz(envelope_gain, middle_density**2, 0.0)
         direct = model.noise_floor_dbm_hz(0.0, 0.0, direct_density**2)
         lo_peak, imbalance_db, phase_deg = feedthrough(rows, gate_offset)
-        write_curves(large, run.folder / "model_curves.csv")
+        write_curves(chain, large, run.folder / "model_curves.csv")
     except (BenchError, ModelError, tones.WaveformError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1

@@ -35,7 +35,7 @@ SPECTRUM_HZ = (2.3e9, 2.6e9)
 INTERCEPT_SPAN_DB = 10.0  # lowest inputs fitted with the slope 1 and 3 lines
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
-MODEL_HEADER = ["pin_dbm", "fund_dbm", "im3_dbm"]
+MODEL_HEADER = ["pin_dbm", "one_tone_dbm", "fund_dbm", "im3_dbm"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:purple", "ss_hot": "tab:red", "ff_cold": "tab:green"}
 LINES = {"0.25": "-", "0.35": "--"}
 MARKERS = {"0.25": "o", "0.35": "s"}
@@ -77,7 +77,10 @@ def read_figures(path, *names):
 
 
 def read_model_curves(path):
-    """Input, fundamental and IM3 power per tone in dBm, from the model's CSV."""
+    """Input, one-tone output, and two-tone wanted and IM3 output per tone in dBm, from the model's CSV.
+
+    A column is empty beyond the levels that its part of the model covers, and reads as NaN there.
+    """
     path = Path(path)
     if not path.is_file():
         raise PlotError(f"{path}: model curves not found (the model bench writes them)")
@@ -90,14 +93,21 @@ def read_model_curves(path):
     for number, row in enumerate(rows[1:], start=2):
         if len(row) != len(MODEL_HEADER):
             raise PlotError(f"{path} line {number}: {len(row)} columns, expected {len(MODEL_HEADER)}")
-        table.append([_number(text.strip(), path, number) for text in row])
+        values = [_number(row[0].strip(), path, number)]
+        values += [_number(text.strip(), path, number) if text.strip() else math.nan for text in row[1:]]
+        table.append(values)
     if len(table) < 3:
         raise PlotError(f"{path}: {len(table)} rows, at least 3 are needed")
 
-    pin, fund, im3 = np.array(table).T
+    pin, one_tone, fund, im3 = np.array(table).T
     if not np.all(np.diff(pin) > 0):
         raise PlotError(f"{path}: pin_dbm must rise from row to row")
-    return pin, fund, im3
+    for name, column in zip(MODEL_HEADER[1:], (one_tone, fund, im3)):
+        if np.count_nonzero(np.isfinite(column)) < 3:
+            raise PlotError(f"{path}: fewer than 3 values of {name}")
+    if not np.array_equal(np.isfinite(fund), np.isfinite(im3)):
+        raise PlotError(f"{path}: fund_dbm and im3_dbm must end on the same row")
+    return pin, one_tone, fund, im3
 
 
 def read_sweep(path, count):
@@ -264,7 +274,7 @@ def plot_gain_band(run, out, blocks, run_name):
 
 def plot_compression(run, out, blocks, run_name):
     corner = "tt"
-    pin, fund, im3 = read_model_curves(
+    pin, one_tone, fund, im3 = read_model_curves(
         Path(run) / "spec" / "model" / f"{corner}_if_cm_{COMMON_MODE}" / "model_curves.csv")
     fund_offset, im3_offset, iip3 = intercept_lines(pin, fund, im3)
     iip3_limit, _ = read_limit("iip3")
@@ -274,8 +284,9 @@ def plot_compression(run, out, blocks, run_name):
 
     figure = new_figure()
     axes = figure.subplots()
-    axes.plot(pin, fund, color="tab:blue", label="model, one sideband")
-    axes.plot(pin, im3, color="tab:red", label="model, IM3 product")
+    axes.plot(pin, one_tone, color="black", label="model, one tone, whole fits")
+    axes.plot(pin, fund, color="tab:blue", label="model series, two tones, wanted")
+    axes.plot(pin, im3, color="tab:red", label="model series, two tones, IM3")
     reach = np.array([pin.min(), max(pin.max(), iip3) + 3])
     axes.plot(reach, reach + fund_offset, color="tab:blue", linestyle=":", linewidth=1)
     axes.plot(reach, 3 * reach + im3_offset, color="tab:red", linestyle=":", linewidth=1)
@@ -286,7 +297,7 @@ def plot_compression(run, out, blocks, run_name):
               marker="D", color="tab:green", linestyle="none",
               label=f"transistors, one tone, IP1dB {bound}{measured['ip1db_dbm']:.1f} dBm (fit)")
 
-    axes.set_ylim(bottom=max(im3.min(), fund.min() - 80) - 5)
+    axes.set_ylim(bottom=max(np.nanmin(im3), np.nanmin(fund) - 80) - 5)
     axes.set_xlabel("Input power per tone (dBm)")
     axes.set_ylabel("Output power per tone (dBm)")
     axes.set_title(f"Compression and two-tone IM3, {corner}, common mode {COMMON_MODE} V", fontsize=10)

@@ -105,8 +105,9 @@ Behavioural model
 The model (``aldex/model.py``) describes the chain of balun, core, transformer and RF buffer as
 memoryless power series, each stage a small-signal gain with its second- and third-order terms.
 The core, transformer and buffer act on the envelope of the LO-frequency signal at their ports.
-From the cascaded series it gives the conversion gain and the IIP3; a wider fit of each stage gives
-the compression and the two-tone curves, up to the input level that the fits cover. Its parameters
+From the cascaded series it gives the conversion gain, the IIP3 and the two-tone curves, drawn up to
+the level where the series strays 1 dB from linear. A wider fit of each stage, up to degree 9, gives
+the one-tone compression curve and the P1dB, up to the input level that the fits cover. Its parameters
 come from block runs made by the model bench itself, at each corner and common mode, on the same
 netlists as the sign-off run:
 

@@ -115,7 +115,7 @@ Behavioural model
 - **Hand runs of the model's decks gave 1 dB more gain.** A deck run by hand gave 5.36 dB at tt where the bench gives 4.34 dB. Without signoff's start-up file ngspice runs with no compatibility mode, and the kit needs its hsa mode. The model bench runs its decks under the start-up file that signoff passes in SPICE_USERINIT_DIR and stops when it is missing.
 - **The IF staircase through the balun did not settle.** Steps of the IF EMF held for 6 ns moved the core's IF gates for several ns more, and RFOUT still moved by 60 % of its largest envelope at the last step (tt, scratch bench). The balun's static transfer now comes from DC sweeps, and the staircase drives the core's IF gates directly, with the balun left in place on its own nodes.
 - **Fitted third-order terms were not repeatable.** The core's a3 from polynomial fits of the staircase ranged from 0.09 to 0.33 with the fit's range and degree, and the balun's from -1.4 to 4.5 (tt). The balun's a3 settled at 3.04 with a fit of degree 7 to 9 over +/-0.1 V. The core's and the RF buffer's series now come from clean tones (a cosine between the IF gates, and a double-sideband current into the primary), read from the first three harmonics of the envelope, which an FFT over one IF period resolves well below the fit's scatter. With the buffer's fitted series the IIP3 at ss_cold, 0.35 V was -6.1 dBm; with its harmonic series it is -5.7 dBm.
-- **A cubic chain did not compress.** At tt every stage's a3 is positive (the gain expands, as the p1db bench also shows at -15 dBm), so the chain cut at the cube never reached 1 dB of compression. The compression and two-tone curves use fits of degree 7 to 9 over the wider range, and stop where a stage's input leaves the range that its fit has seen.
+- **A cubic chain did not compress.** At tt every stage's a3 is positive (the gain expands, as the p1db bench also shows at -15 dBm), so the chain cut at the cube never reached 1 dB of compression. The one-tone compression curve and the model's P1dB use fits of degree 7 to 9 over the wider range, and stop where a stage's input leaves the range that its fit has seen. Those fits' own third-order terms are not the series', so two-tone curves drawn from them met the IM3 line 1.6 dB away from the printed IIP3 (tt); the two-tone curves now come from the series and stop where it strays 1 dB from linear. Fitting only the orders above the cube on top of the series was tried and dropped: at ss_cold it put the gain at -15 and -10 dBm 0.7 and 0.8 dB above the p1db bench, where the plain wide fits agree within 0.1 dB.
 - **The LO feedthrough came out 19 dB high.** The gain after the core was first fitted against the primary's complex envelope, whose imaginary part the fit dropped; the model gave -35.2 dBm where the short run of the whole circuit gives -54.0 dBm (tt). It is now taken against the IF gate voltage, and the two agree within 0.5 dB at every corner.
 - **The second circuit fault.** An RF buffer bias replica drawn twice as wide as one amplifier finger halves the amplifier's current. It takes the IIP3 to -9.3 and -9.5 dBm at ss_cold (model bench, both common modes), past the -8 dBm limit, while the gain stays above -6 dB, so only the model's row catches it (tests/faults/rf_buffer_replica_width.patch).
 

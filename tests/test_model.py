@@ -221,3 +221,34 @@ def test_bench_needs_signoff():
             patch.delenv(name, raising=False)
         with pytest.raises(model_bench.BenchError, match="not set"):
             model_bench.environment()
+
+
+# TONES OF THE BENCH'S RUNS
+
+def waveform(value, step=model_bench.STEP, stop=model_bench.TONE_STOP):
+    time = np.arange(int(round(stop / step)) + 1) * step
+    return model_bench.tones.Waveform(time, value(time), step, 1e-6 * step, "test")
+
+
+def test_phasor_is_known():
+    carrier = waveform(lambda t: 0.3 * np.cos(2 * np.pi * model_bench.F_LO * t - 0.7) + 0.1)
+    level, lo = model_bench.phasors(carrier, 50e-9, 50e-9 + 5 * model_bench.LO_PERIOD)
+    assert level == pytest.approx(0.1, abs=1e-9)
+    assert abs(lo) == pytest.approx(0.3, rel=1e-6)
+    assert np.angle(lo) == pytest.approx(-0.7, abs=1e-6)
+    with pytest.raises(model_bench.BenchError, match="periods"):
+        model_bench.phasor(carrier, model_bench.F_LO, 50e-9, 50e-9 + 4.5 * model_bench.LO_PERIOD)
+
+
+@pytest.mark.parametrize("third", [2e-4, -2e-4])
+def test_envelope_harmonics_are_known_and_signed(third):
+    envelope = [0.066, -0.004, third]
+    w_if, w_lo = 2 * np.pi * model_bench.F_IF, 2 * np.pi * model_bench.F_LO
+
+    def value(t):
+        shape = sum(size * np.cos((order + 1) * w_if * t) for order, size in enumerate(envelope))
+        return shape * np.cos(w_lo * t + 1.1)
+
+    harmonics = model_bench.envelope_harmonics(waveform(value))
+    assert harmonics == pytest.approx(envelope, abs=1e-7)
+

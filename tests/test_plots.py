@@ -20,8 +20,8 @@ def write_post(folder, **figures):
     (folder / "post.log").write_text("".join(f"{name} = {value:.4f}\n" for name, value in figures.items()))
 
 
-def write_model(path, rows, header="pin_dbm,fund_dbm,im3_dbm"):
-    path.write_text(header + "\n" + "".join(",".join(f"{value:g}" for value in row) + "\n" for row in rows))
+def write_model(path, rows, header="pin_dbm,one_tone_dbm,fund_dbm,im3_dbm"):
+    path.write_text(header + "\n" + "".join(",".join(str(value) for value in row) + "\n" for row in rows))
     return path
 
 
@@ -65,11 +65,15 @@ def test_missing_figure_fails():
 # MODEL CURVES AND SWEEPS
 
 def test_model_curves(tmp_path):
-    path = write_model(tmp_path / "model_curves.csv", [(-30, -26, -90), (-20, -16, -60), (-10, -6.5, -31)])
-    pin, fund, im3 = plots.read_model_curves(path)
-    assert list(pin) == [-30, -20, -10]
-    assert list(fund) == [-26, -16, -6.5]
-    assert list(im3) == [-90, -60, -31]
+    rows = [(-30, -26.1, -26, -90), (-20, -16.1, -16, -60), (-10, -6.7, -6.5, -31), (-5, "", -1.9, -16),
+            (-4, "", "", "")]
+    pin, one_tone, fund, im3 = plots.read_model_curves(write_model(tmp_path / "model_curves.csv", rows))
+    assert list(pin) == [-30, -20, -10, -5, -4]
+    assert list(one_tone[:3]) == [-26.1, -16.1, -6.7]
+    assert math.isnan(one_tone[3])
+    assert list(fund[:4]) == [-26, -16, -6.5, -1.9]
+    assert list(im3[:4]) == [-90, -60, -31, -16]
+    assert math.isnan(fund[4]) and math.isnan(im3[4])
 
 
 def test_missing_model_curves_fail(tmp_path):
@@ -78,20 +82,22 @@ def test_missing_model_curves_fail(tmp_path):
 
 
 @pytest.mark.parametrize("header, rows, message", [
-    ("pin_dbm,im3_dbm,fund_dbm", [(-30, -90, -26)] * 3, "header must be"),
-    ("pin_dbm,fund_dbm,im3_dbm", [(-30, -26, -90), (-20, -16), (-10, -6, -30)], "line 3: 2 columns"),
-    ("pin_dbm,fund_dbm,im3_dbm", [(-20, -16, -60), (-30, -26, -90), (-10, -6, -30)], "must rise"),
-    ("pin_dbm,fund_dbm,im3_dbm", [(-30, -26, -90), (-20, -16, -60)], "at least 3"),
+    ("pin_dbm,one_tone_dbm,im3_dbm,fund_dbm", [(-30, -26, -90, -26)] * 3, "header must be"),
+    (None, [(-30, -26, -26, -90), (-20, -16, -16), (-10, -6, -6, -30)], "line 3: 3 columns"),
+    (None, [(-20, -16, -16, -60), (-30, -26, -26, -90), (-10, -6, -6, -30)], "must rise"),
+    (None, [(-30, -26, -26, -90), (-20, -16, -16, -60)], "at least 3"),
+    (None, [(-30, -26, -26, -90), (-20, "", -16, -60), (-10, "", -6, -30)], "fewer than 3 values of one_tone_dbm"),
+    (None, [(-30, -26, -26, -90), (-20, -16, -16, -60), (-10, -6, -6, -30), (-5, -1, -1, "")], "same row"),
 ])
 def test_bad_model_curves_fail(tmp_path, header, rows, message):
-    path = write_model(tmp_path / "model_curves.csv", rows, header)
+    path = write_model(tmp_path / "model_curves.csv", rows, *([header] if header else []))
     with pytest.raises(PlotError, match=message):
         plots.read_model_curves(path)
 
 
 def test_garbled_model_value_fails(tmp_path):
     path = tmp_path / "model_curves.csv"
-    path.write_text("pin_dbm,fund_dbm,im3_dbm\n-30,-26,-90\n-20,-1x,-60\n-10,-6,-30\n")
+    path.write_text("pin_dbm,one_tone_dbm,fund_dbm,im3_dbm\n-30,-26,-26,-90\n-20,-16,-1x,-60\n-10,-6,-6,-30\n")
     with pytest.raises(PlotError, match=r"line 3: '-1x' is not a number"):
         plots.read_model_curves(path)
 
