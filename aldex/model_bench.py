@@ -167,6 +167,20 @@ XDUT vdd 0 ifp ifn lop lon rfout ibias pd {ports} aldex
 """
 
 
+def transient(stop, waveform, nodes):
+    """The control block of a run under the LO: the transient on the LO's grid, written out resampled."""
+    return f""".save {nodes}
+
+.control
+set num_threads=1
+tran {STEP:.9e} {stop:.9e} 0 {STEP:.9e}
+linearize {nodes}
+wrdata {waveform} {nodes}
+.endc
+.end
+"""
+
+
 def small_signal_deck(run, top):
     """Operating point, the balun's static sweep and AC gain, the two noise densities and the poly check."""
     if_source = "VIFP ifps 0 dc {if_cm} ac 1"
@@ -247,16 +261,7 @@ def stages_deck(run, top, gate_cm):
 * IF GATES
 VGP ifgp 0 pwl({positive})
 VGN ifgn 0 pwl({negative})
-.save {nodes}
-
-.control
-set num_threads=1
-tran {STEP:.9e} {ends[-1]:.9e} 0 {STEP:.9e}
-linearize {nodes}
-wrdata stages.txt {nodes}
-.endc
-.end
-"""
+{transient(ends[-1], "stages.txt", nodes)}"""
 
 
 def core_tone_deck(run, top, gate_cm):
@@ -267,16 +272,7 @@ def core_tone_deck(run, top, gate_cm):
 * IF GATES, A COSINE
 VGP ifgp 0 dc {gate_cm:.6f} sin({gate_cm:.6f} {half} {F_IF} 0 0 90)
 VGN ifgn 0 dc {gate_cm:.6f} sin({gate_cm:.6f} {-half} {F_IF} 0 0 90)
-.save {nodes}
-
-.control
-set num_threads=1
-tran {STEP:.9e} {TONE_STOP:.9e} 0 {STEP:.9e}
-linearize {nodes}
-wrdata tone.txt {nodes}
-.endc
-.end
-"""
+{transient(TONE_STOP, "tone.txt", nodes)}"""
 
 
 def buffer_tone_deck(run, top, gate_cm):
@@ -290,16 +286,7 @@ VGN ifgn 0 {gate_cm:.6f}
 
 * DOUBLE-SIDEBAND DRIVE
 BRF xdut.prip xdut.prin i={BUFFER_TONE_A}*cos(2*pi*{F_IF}*time)*cos(2*pi*{F_LO}*time)
-.save {nodes}
-
-.control
-set num_threads=1
-tran {STEP:.9e} {TONE_STOP:.9e} 0 {STEP:.9e}
-linearize {nodes}
-wrdata buffer.txt {nodes}
-.endc
-.end
-"""
+{transient(TONE_STOP, "buffer.txt", nodes)}"""
 
 
 def chain_deck(run, top):
@@ -307,16 +294,7 @@ def chain_deck(run, top):
     if_source = f"VIFP ifps 0 dc {{if_cm}} sin({{if_cm}} {amplitude:.6e} {F_IF})"
     return f"""ALDEX model, whole circuit at {P_CHAIN_DBM} dBm
 {fixture(run, top, if_source)}
-.save v(rfout)
-
-.control
-set num_threads=1
-tran {STEP:.9e} {CHAIN_STOP:.9e} 0 {STEP:.9e}
-linearize v(rfout)
-wrdata chain.txt v(rfout)
-.endc
-.end
-"""
+{transient(CHAIN_STOP, "chain.txt", "v(rfout)")}"""
 
 
 def simulate(folder, name, deck):
