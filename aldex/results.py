@@ -204,6 +204,7 @@ def main(argv):
 
     sheet = DATASHEET.read_text()
     line = run_line(run_folders[0], json.loads((run_folders[0] / "report.json").read_text()))
+    line = line.split(" The Netlists column")[0]
     sheet = replace_block(sheet, "run", line.replace("`", "``"),
                           rst=True)
     sheet = replace_block(sheet, "results", datasheet_table(run_folders[0]), rst=True)

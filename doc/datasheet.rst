@@ -89,13 +89,260 @@ The table is written by ``make results`` from this run:
 
 .. run:begin
 
+From ``signoff run signoff/aldex.toml`` (signoff 1.6c, 2026-12-21 05:04 UTC) in a checkout of commit e163c3f, verdict OPEN; signoff labels the rows schematic.
+
 .. run:end
 
-The From column says whether a figure comes from the transistors (with the core and balun from
-their extracted layouts) or from the model. The model's own figures run from the same block
-simulations.
+The From column says whether a figure comes from the transistors, with the core and balun from
+their extracted layouts, or from the model, whose rows come from the model bench of the same run.
+The Status column is signoff's, which says "on the schematic" for every row of the whole circuit
+because the bias block and the two buffers are schematics.
 
 .. results:begin
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - At
+     - Status
+     - From
+   * - Whole circuit up-converts, typical, input common mode 0.30 V (transistors)
+     - at least -6 dB
+     - 4.3832 dB
+     - tt
+     - met on the schematic
+     - transistors, aldex_core, if_balun extracted, other blocks schematic
+   * - Conversion gain, weaker sideband, 10 MHz IF at -25 dBm, LO 2.44 GHz at 0 dBm (transistors)
+     - at least -6 dB
+     - -1.4631 dB
+     - ss_hot if_cm=0.25
+     - met on the schematic
+     - transistors, aldex_core, if_balun extracted, other blocks schematic
+   * - Input 1 dB compression point from a three-point sweep (transistors)
+     - at least -15 dBm
+     - -13.604 dBm
+     - ff_cold if_cm=0.35
+     - met on the schematic
+     - transistors, aldex_core, if_balun extracted, other blocks schematic
+   * - LO-to-RF isolation under fixed-seed mismatch, before any trim (transistors)
+     - at least 25 dB
+     - 31.395 dB
+     - ff_cold if_cm=0.35 sample 9
+     - met on the schematic
+     - transistors, aldex_core, if_balun extracted, other blocks schematic
+   * - Balun output amplitude imbalance at 10 MHz, single-ended drive (transistors)
+     - at least -1, at most 1 dB
+     - 0.011048 dB
+     - ss_hot if_cm=0.35
+     - met on the schematic
+     - transistors, aldex_core, if_balun extracted, other blocks schematic
+   * - Balun output amplitude imbalance at 50 MHz, single-ended drive (transistors)
+     - at least -1, at most 1 dB
+     - 0.05079 dB
+     - ss_cold if_cm=0.25
+     - met on the schematic
+     - transistors, aldex_core, if_balun extracted, other blocks schematic
+   * - Balun output phase error from 180 degrees at 10 MHz, single-ended drive (transistors)
+     - at least -5, at most 5 deg
+     - 0.027995 deg
+     - tt if_cm=0.25
+     - met on the schematic
+     - transistors, aldex_core, if_balun extracted, other blocks schematic
+   * - Balun output phase error from 180 degrees at 50 MHz, single-ended drive (transistors)
+     - at least -5, at most 5 deg
+     - -0.79103 deg
+     - ss_cold if_cm=0.35
+     - met on the schematic
+     - transistors, aldex_core, if_balun extracted, other blocks schematic
+   * - IF input return loss, worst input and frequency from 1 kHz to 50 MHz (transistors)
+     - at least 10 dB
+     - 17.52 dB
+     - ff_cold if_cm=0.25
+     - met on the schematic
+     - transistors, aldex_core, if_balun extracted, other blocks schematic
+   * - Supply power, typical, LO and IF applied (transistors)
+     - at most 40 mW
+     - 28.547 mW
+     - tt
+     - met on the schematic
+     - transistors, aldex_core, if_balun extracted, other blocks schematic
+   * - Upper minus lower sideband gain (transistors)
+     - at least -0.5, at most 0.5 dB
+     - 0.313 dB
+     - ff_cold if_cm=0.25
+     - met on the schematic (stretch)
+     - transistors, aldex_core, if_balun extracted, other blocks schematic
+   * - Cross-feedback loop, differential (positive) injection: dB below unity of the largest loop gain over frequency (transistors)
+     - at least 6 dB
+     - 15.245 dB
+     - ff_cold if_cm=0.35
+     - met on the schematic
+     - transistors, aldex_core, if_balun extracted, other blocks schematic
+   * - Cross-feedback loop, common-mode (negative) injection: dB below unity of the largest loop gain over frequency (transistors)
+     - at least 6 dB
+     - 34.248 dB
+     - tt if_cm=0.35
+     - met on the schematic
+     - transistors, aldex_core, if_balun extracted, other blocks schematic
+   * - RF buffer stability factor K with its matching in place, least from 1 MHz to 10 GHz (transistors)
+     - at least 1 
+     - 2.2241 
+     - ff_cold
+     - met on the schematic
+     - schematic
+   * - Input third-order intercept point (model)
+     - at least -8 dBm
+     - -5.7044 dBm
+     - ss_cold if_cm=0.35
+     - met on the schematic
+     - model, from block runs with aldex_core, if_balun extracted
+   * - Model conversion gain minus transistor conversion gain, same corner (model against transistors)
+     - at least -1, at most 1 dB
+     - 0.16834 dB
+     - ff_cold if_cm=0.35
+     - met on the schematic
+     - model, from block runs with aldex_core, if_balun extracted
+   * - RF output noise floor, estimated from .noise at the bias point (model)
+     - at most -150 dBm/Hz
+     - -140.97 dBm/Hz
+     - ff_cold if_cm=0.35
+     - missed on the schematic (stretch)
+     - model, from block runs with aldex_core, if_balun extracted
+   * - Balun common-mode feedback loop, broken at its sense input: phase margin at unity loop gain (transistors)
+     - at least 45 deg
+     - 59.227 deg
+     - ss_cold if_cm=0.25
+     - met on the schematic
+     - transistors, aldex_core, if_balun extracted, other blocks schematic
+   * - Core lower devices, VDSAT minus VDS at the bias point, least of the four (transistors)
+     - at least 50 mV
+     - 131.91 mV
+     - ss_cold if_cm=0.25
+     - met on the schematic
+     - transistors, aldex_core, if_balun extracted, other blocks schematic
+   * - Core upper devices, VDS minus VDSAT at the bias point, least of the four (transistors)
+     - at least 50 mV
+     - 1555.8 mV
+     - ss_hot if_cm=0.25
+     - met on the schematic
+     - transistors, aldex_core, if_balun extracted, other blocks schematic
+   * - Core lower devices stay in triode over the whole LO cycle, LO and -25 dBm IF applied: least VDSAT minus VDS (transistors)
+     - at least 0 mV
+     - 20.956 mV
+     - ss_cold if_cm=0.35
+     - met on the schematic
+     - transistors, aldex_core, if_balun extracted, other blocks schematic
+   * - Core upper devices stay in saturation over the LO cycle: least VDS minus VDSAT (transistors)
+     - at least 50 mV
+     - 1448.6 mV
+     - ss_hot if_cm=0.25
+     - met on the schematic
+     - transistors, aldex_core, if_balun extracted, other blocks schematic
+   * - LO swing at the core's upper gates, 2.44 GHz peak per side; above 0.2 V the lower devices leave triode at the cold corners (transistors)
+     - at least 0.08, at most 0.2 V
+     - 0.0934 V
+     - ss_cold if_cm=0.25
+     - met on the schematic
+     - transistors, aldex_core, if_balun extracted, other blocks schematic
+   * - Weaker-sideband gain in the first IF period against the measured one, so the measurement window is settled (transistors)
+     - at most 0.1 dB
+     - 0.0141 dB
+     - ff_cold if_cm=0.25
+     - met on the schematic
+     - transistors, aldex_core, if_balun extracted, other blocks schematic
+   * - Conversion gain, weaker sideband, LO at 2.410 and 2.4735 GHz with the 10 MHz IF (transistors)
+     - at least -6 dB
+     - -2.5066 dB
+     - ss_hot f_lo=2473500000.0 if_cm=0.25
+     - met on the schematic
+     - transistors, aldex_core, if_balun extracted, other blocks schematic
+   * - LO +/- 2 IF spur below the weaker sideband, -25 dBm IF (transistors)
+     - at least 35 dB
+     - 45.499 dB
+     - ss_cold if_cm=0.35
+     - met on the schematic
+     - transistors, aldex_core, if_balun extracted, other blocks schematic
+   * - Conversion gain under fixed-seed mismatch, every sample, from the isolation bench's run with the IF applied (transistors)
+     - at least -6 dB
+     - -2.1663 dB
+     - ss_hot if_cm=0.25 sample 10
+     - met on the schematic
+     - transistors, aldex_core, if_balun extracted, other blocks schematic
+   * - Sigma of the conversion gain from mismatch, 16 fixed-seed samples (transistors)
+     - at most 0.3 dB
+     - 0.30436 dB
+     - ss_hot if_cm=0.35, sigma of 16 samples
+     - missed on the schematic
+     - transistors, aldex_core, if_balun extracted, other blocks schematic
+   * - Core lower devices stay in triode over one IF period under fixed-seed mismatch, every sample (transistors)
+     - at least 0 mV
+     - 12.146 mV
+     - ss_cold if_cm=0.35 sample 8
+     - met on the schematic
+     - transistors, aldex_core, if_balun extracted, other blocks schematic
+   * - Core lower devices, least VDSAT minus VDS over one IF period at -15 dBm (transistors)
+     - at least 0 mV
+     - -120.54 mV
+     - ss_cold if_cm=0.35
+     - missed on the schematic
+     - transistors, aldex_core, if_balun extracted, other blocks schematic
+   * - Balun stage 1, least drain current of either side over one IF period at -15 dBm (transistors)
+     - at least 0.1 mA
+     - 1.1576 mA
+     - ss_cold if_cm=0.35
+     - met on the schematic
+     - transistors, aldex_core, if_balun extracted, other blocks schematic
+   * - Transformer primary as a winding, driven differentially, Q at 2.44 GHz (lumped model)
+     - at least 7.76, at most 8.24 
+     - 7.9996 
+     - tt
+     - met on the schematic
+     - transistors, aldex_core extracted, other blocks schematic
+   * - Transformer secondary, Q at 2.44 GHz (lumped model)
+     - at least 7.76, at most 8.24 
+     - 7.878 
+     - tt
+     - met on the schematic
+     - transistors, aldex_core extracted, other blocks schematic
+   * - Transformer primary resonance with its tuning MIM, core and RF buffer in place (transistors)
+     - at least 2.4, at most 2.4835 GHz
+     - 2.4521 GHz
+     - tt
+     - met on the schematic
+     - transistors, aldex_core extracted, other blocks schematic
+   * - Transformer primary resonance at every corner: the MIM corners (+/-11.5 %) and no more (transistors)
+     - at least 2.28, at most 2.6 GHz
+     - 2.5467 GHz
+     - ff_cold
+     - met on the schematic
+     - transistors, aldex_core extracted, other blocks schematic
+   * - Primary impedance at 2.44 GHz below its peak, de-Qed tank (transistors)
+     - at most 1.5 dB
+     - 0.72133 dB
+     - ff_cold
+     - met on the schematic
+     - transistors, aldex_core extracted, other blocks schematic
+   * - Supply current with PD high, IF and LO applied (transistors)
+     - at most 10 uA
+     - 0.18719 uA
+     - ss_hot
+     - met on the schematic
+     - transistors, aldex_core, if_balun extracted, other blocks schematic
+   * - From PD falling to the conversion gain within 1 dB of its final value (transistors)
+     - at most 1000 ns
+     - 408.2 ns
+     - ss_cold
+     - met on the schematic
+     - transistors, aldex_core, if_balun extracted, other blocks schematic
+   * - From VDD reaching 1.71 V on a 1 us ramp, PD low, to the conversion gain within 1 dB of its final value (transistors)
+     - at most 1000 ns
+     - 103.43 ns
+     - ff_cold
+     - met on the schematic
+     - transistors, aldex_core, if_balun extracted, other blocks schematic
 
 .. results:end
 
@@ -128,7 +375,94 @@ middle nodes at 10 MHz, from ``.noise`` at the bias point and referred to the IF
 be converted as the IF is, and the noise already at 2.45 GHz at RFOUT is added. The 50 ohm load is
 noiseless, and the bench checks that the kit's poly resistors make their thermal noise in ``.noise``.
 
+The model bench's figures at every corner and common mode, from the same run (the short transistor
+run's LO is the LO line at RFOUT in the whole-circuit run that the gain is compared with):
+
 .. model:begin
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - IIP3 (dBm)
+     - Input P1dB (dBm)
+     - Gain, model minus transistors (dB)
+     - Noise floor (dBm/Hz)
+     - of which converted (dBm/Hz)
+     - LO feedthrough (dBm)
+     - LO, short transistor run (dBm)
+   * - ff_cold, 0.25 V
+     - -5.38
+     - -12.79
+     - 0.16
+     - -140.99
+     - -141.38
+     - -52.37
+     - -51.99
+   * - ff_cold, 0.35 V
+     - -5.45
+     - -12.89
+     - 0.17
+     - -140.97
+     - -141.36
+     - -52.36
+     - -51.94
+   * - ss_cold, 0.25 V
+     - -5.43
+     - -11.03
+     - 0.16
+     - -149.47
+     - -150.70
+     - -59.25
+     - -58.83
+   * - ss_cold, 0.35 V
+     - -5.70
+     - -12.62
+     - 0.16
+     - -149.45
+     - -150.67
+     - -59.22
+     - -58.72
+   * - ss_hot, 0.25 V
+     - 1.57
+     - -7.04
+     - 0.15
+     - -149.37
+     - -151.71
+     - -57.00
+     - -57.03
+   * - ss_hot, 0.35 V
+     - 0.96
+     - -6.91
+     - 0.15
+     - -149.36
+     - -151.68
+     - -56.98
+     - -57.04
+   * - tt, 0.25 V
+     - -1.89
+     - -7.61
+     - 0.06
+     - -145.40
+     - -146.32
+     - -54.29
+     - -54.04
+   * - tt, 0.35 V
+     - -2.12
+     - -7.63
+     - 0.05
+     - -145.38
+     - -146.30
+     - -54.29
+     - -54.08
+   * - Worst
+     - -5.70 (ss_cold, 0.35 V)
+     - -12.89 (ff_cold, 0.35 V)
+     - 0.17 (ff_cold, 0.35 V)
+     - -140.97 (ff_cold, 0.35 V)
+     - -141.36 (ff_cold, 0.35 V)
+     - -52.36 (ff_cold, 0.35 V)
+     - -51.94 (ff_cold, 0.35 V)
 
 .. model:end
 

@@ -98,7 +98,7 @@ The clean-clone CI run of 2026-12-20 took 47.5 minutes against the 30 that the c
 - **p1db reads one IF period after 10 ns** of settling, as lo_leak does, in place of the second of two periods. From the waveforms of the previous CI run, every corner and level, the gain read from 10, 20, 30 and 100 ns agrees within 0.01 dB.
 - **power_down** raises PD for 100 ns, not 200, and ends 700 ns after the edge, not 1 us; the wake-up is 363 to 408 ns (clean-clone run of 8b76883). **supply_ramp** ends 0.5 us after the ramp, not 1 us; the start-up is at most 103 ns. In both, a run too short for the output to settle fails its post script.
 
-With all of these, the clean-clone CI run of commit 8b76883 (2026-12-21, `CI=true bash .ci/run` with an empty HOME, nothing else running) took 13 min 30 s wall and 78.8 min of CPU time on the 8 cores, every configuration included.
+With all of these, the clean-clone CI run of commit 8b76883 (2026-12-21, `CI=true bash .ci/run` with an empty HOME, nothing else running) took 13 min 30 s wall and 78.8 min of CPU time on the 8 cores, every configuration included. The model bench (eight runs of about 75 s of CPU each) and its planted fault (eight more) took the clean-clone run of commit e163c3f (2026-12-21) to 14 min 46 s wall; its CPU time was not measured.
 
 Benches
 -------

@@ -20,7 +20,7 @@ ALDEX is a double-balanced dual-gate direct up-conversion mixer for the transmit
 The tables are made by `make results` from the last whole run of each configuration. `signoff/aldex.toml` holds every row of the whole circuit, with the drawn core and balun simulated from their extracted layouts and the other blocks from their schematics; `signoff/aldex_core.toml` and `signoff/if_balun.toml` check each drawn block (DRC, LVS and one row on that block extracted). Each table gives the worst figure of each row over the corners (tt; ss at 1.71 V and -40 C; ss at 1.71 V and 85 C; ff at 1.89 V and -40 C, the last three with the resistor and MIM corners), the input common modes and, for the rows with samples, 16 fixed-seed mismatch samples at each. signoff's Status column says "on the schematic" for every row of the whole circuit, because the bias block and the two buffers, which the specification does not draw, are schematics; the Netlists column, added by `make results` from each bench's run, names the drawn blocks that the row's bench simulated from their extracted layouts.
 
 <!-- results:begin -->
-From `signoff run signoff/aldex.toml` (signoff 1.6c, 2026-12-21 03:17 UTC) in a checkout of commit 8b76883, verdict OPEN; signoff labels the rows schematic. The Netlists column names the blocks that each row's bench simulated from their extracted layout; every other block is its schematic.
+From `signoff run signoff/aldex.toml` (signoff 1.6c, 2026-12-21 05:04 UTC) in a checkout of commit e163c3f, verdict OPEN; signoff labels the rows schematic. The Netlists column names the blocks that each row's bench simulated from their extracted layout; every other block is its schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
@@ -38,9 +38,9 @@ From `signoff run signoff/aldex.toml` (signoff 1.6c, 2026-12-21 03:17 UTC) in a 
 | Cross-feedback loop, differential (positive) injection: dB below unity of the largest loop gain over frequency (transistors) | at least 6 | 15.245 | dB | ff_cold if_cm=0.35 | 15.245 | 16.878 | met on the schematic | aldex_core, if_balun extracted |
 | Cross-feedback loop, common-mode (negative) injection: dB below unity of the largest loop gain over frequency (transistors) | at least 6 | 34.248 | dB | tt if_cm=0.35 | 34.248 | 36.013 | met on the schematic | aldex_core, if_balun extracted |
 | RF buffer stability factor K with its matching in place, least from 1 MHz to 10 GHz (transistors) | at least 1 | 2.2241 |  | ff_cold | 2.2241 | 7.0449 | met on the schematic | schematic |
-| Input third-order intercept point (model) | at least -8 |  | dBm |  |  |  | not measured | not run |
-| Model conversion gain minus transistor conversion gain, same corner (model against transistors) | at least -1, at most 1 |  | dB |  |  |  | not measured | not run |
-| RF output noise floor, estimated from .noise at the bias point (model) | at most -150 |  | dBm/Hz |  |  |  | not measured (stretch) | not run |
+| Input third-order intercept point (model) | at least -8 | -5.7044 | dBm | ss_cold if_cm=0.35 | -5.7044 | 1.5654 | met on the schematic | aldex_core, if_balun extracted |
+| Model conversion gain minus transistor conversion gain, same corner (model against transistors) | at least -1, at most 1 | 0.16834 | dB | ff_cold if_cm=0.35 | 0.054496 | 0.16834 | met on the schematic | aldex_core, if_balun extracted |
+| RF output noise floor, estimated from .noise at the bias point (model) | at most -150 | -140.97 | dBm/Hz | ff_cold if_cm=0.35 | -149.47 | -140.97 | missed on the schematic (stretch) | aldex_core, if_balun extracted |
 | Balun common-mode feedback loop, broken at its sense input: phase margin at unity loop gain (transistors) | at least 45 | 59.227 | deg | ss_cold if_cm=0.25 | 59.227 | 65.904 | met on the schematic | aldex_core, if_balun extracted |
 | Core lower devices, VDSAT minus VDS at the bias point, least of the four (transistors) | at least 50 | 131.91 | mV | ss_cold if_cm=0.25 | 131.91 | 271.29 | met on the schematic | aldex_core, if_balun extracted |
 | Core upper devices, VDS minus VDSAT at the bias point, least of the four (transistors) | at least 50 | 1555.8 | mV | ss_hot if_cm=0.25 | 1555.8 | 1790.7 | met on the schematic | aldex_core, if_balun extracted |
@@ -64,13 +64,13 @@ From `signoff run signoff/aldex.toml` (signoff 1.6c, 2026-12-21 03:17 UTC) in a 
 | From PD falling to the conversion gain within 1 dB of its final value (transistors) | at most 1000 | 408.2 | ns | ss_cold | 363.11 | 408.2 | met on the schematic | aldex_core, if_balun extracted |
 | From VDD reaching 1.71 V on a 1 us ramp, PD low, to the conversion gain within 1 dB of its final value (transistors) | at most 1000 | 103.43 | ns | ff_cold | 8.2 | 103.43 | met on the schematic | aldex_core, if_balun extracted |
 
-From `signoff run signoff/aldex_core.toml` (signoff 1.6c, 2026-12-21 03:20 UTC) in a checkout of commit 8b76883, verdict PASS; signoff labels the rows layout. The Netlists column names the blocks that each row's bench simulated from their extracted layout; every other block is its schematic.
+From `signoff run signoff/aldex_core.toml` (signoff 1.6c, 2026-12-21 05:06 UTC) in a checkout of commit e163c3f, verdict PASS; signoff labels the rows layout. The Netlists column names the blocks that each row's bench simulated from their extracted layout; every other block is its schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
 | Conversion gain, weaker sideband, 10 MHz IF at -25 dBm, LO 2.44 GHz at 0 dBm, with aldex_core extracted (transistors) | at least -6 | -1.4216 | dB | ss_hot if_cm=0.25 | -1.4216 | 9.4282 | met | aldex_core extracted |
 
-From `signoff run signoff/if_balun.toml` (signoff 1.6c, 2026-12-21 03:21 UTC) in a checkout of commit 8b76883, verdict PASS; signoff labels the rows layout. The Netlists column names the blocks that each row's bench simulated from their extracted layout; every other block is its schematic.
+From `signoff run signoff/if_balun.toml` (signoff 1.6c, 2026-12-21 05:07 UTC) in a checkout of commit e163c3f, verdict PASS; signoff labels the rows layout. The Netlists column names the blocks that each row's bench simulated from their extracted layout; every other block is its schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
