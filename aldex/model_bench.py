@@ -356,21 +356,16 @@ def read_table(path, columns):
             continue
         if len(tokens) != 2 * columns:
             raise BenchError(f"{path} line {number}: {len(tokens)} columns, expected {2 * columns}")
-        try:
-            rows.append([float(token) for token in tokens])
-        except ValueError:
-            raise BenchError(f"{path} line {number}: not a number in '{line.strip()}'") from None
+        rows.append([tones.parse_number(token, path, number, BenchError) for token in tokens])
     if len(rows) < 12:
         raise BenchError(f"{path}: {len(rows)} rows, too few to fit")
     table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise BenchError(f"{path}: a value is not finite")
     return table[:, 0], table[:, 1::2]
 
 
 def read_staircase(path):
     """Each level's LO phasors of the primary, secondary, RFOUT and LO gates."""
-    columns = [tones.read_wrdata(path, column) for column in range(len(STAGE_NODES))]
+    columns = tones.read_wrdata_columns(path, len(STAGE_NODES))
     _, ends = staircase()
     rows = []
     settle = []
@@ -432,7 +427,7 @@ def difference(first, second):
 
 def read_tone(path):
     """Envelope harmonics at the primary, and the transformer's gain, from the tone run."""
-    columns = [tones.read_wrdata(path, column) for column in range(len(STAGE_NODES))]
+    columns = tones.read_wrdata_columns(path, len(STAGE_NODES))
     primary = difference(columns[PRIMARY_P], columns[PRIMARY_N])
     secondary = difference(columns[SECONDARY], columns[SECONDARY_COLD])
     harmonics = envelope_harmonics(primary)
@@ -442,7 +437,7 @@ def read_tone(path):
 
 def read_buffer(path):
     """The RF buffer's drive, the secondary's envelope peak, and its output harmonics."""
-    columns = [tones.read_wrdata(path, column) for column in range(len(STAGE_NODES))]
+    columns = tones.read_wrdata_columns(path, len(STAGE_NODES))
     secondary = difference(columns[SECONDARY], columns[SECONDARY_COLD])
     drive = envelope_harmonics(secondary, (1,))[0]
     if not BUFFER_SECONDARY_V[0] <= drive <= BUFFER_SECONDARY_V[1]:

@@ -65,7 +65,7 @@ def read_figures(path, *names):
         if not match:
             raise PlotError(f"{path} line {number}: '{line.strip()}' is not 'name = number'")
         name, text = match.groups()
-        value = _number(text, path, number)
+        value = tones.parse_number(text, path, number, PlotError)
         if name in figures:
             raise PlotError(f"{path} line {number}: {name} is printed twice")
         figures[name] = value
@@ -93,8 +93,9 @@ def read_model_curves(path):
     for number, row in enumerate(rows[1:], start=2):
         if len(row) != len(MODEL_HEADER):
             raise PlotError(f"{path} line {number}: {len(row)} columns, expected {len(MODEL_HEADER)}")
-        values = [_number(row[0].strip(), path, number)]
-        values += [_number(text.strip(), path, number) if text.strip() else math.nan for text in row[1:]]
+        values = [tones.parse_number(row[0].strip(), path, number, PlotError)]
+        values += [tones.parse_number(text.strip(), path, number, PlotError) if text.strip() else math.nan
+                   for text in row[1:]]
         table.append(values)
     if len(table) < 3:
         raise PlotError(f"{path}: {len(table)} rows, at least 3 are needed")
@@ -123,7 +124,7 @@ def read_sweep(path, count):
             continue
         if len(tokens) != 2 * count:
             raise PlotError(f"{path} line {number}: {len(tokens)} columns, expected {2 * count}")
-        values = [_number(token, path, number) for token in tokens]
+        values = [tones.parse_number(token, path, number, PlotError) for token in tokens]
         if len(set(values[::2])) != 1:
             raise PlotError(f"{path} line {number}: the curves' frequencies differ")
         rows.append(values)
@@ -143,16 +144,6 @@ def read_limit(name, path=LIMITS):
     if len(rows) != 1:
         raise PlotError(f"{path}: {len(rows)} rows named {name}, expected one")
     return rows[0].get("min"), rows[0].get("max")
-
-
-def _number(text, path, number):
-    try:
-        value = float(text)
-    except ValueError:
-        raise PlotError(f"{path} line {number}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise PlotError(f"{path} line {number}: '{text}' is not a finite number")
-    return value
 
 
 # RUN FOLDERS

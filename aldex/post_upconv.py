@@ -25,10 +25,11 @@ def stage_gains(path, rfout):
         return tones.tone_amplitude(waveform, frequency, T_START, T_STOP, whole=F_IF)
 
     usb = F_LO + F_IF
-    if_pin = amplitude(tones.read_wrdata(path, IF_PIN), F_IF)
-    if_gates = amplitude(tones.read_wrdata(path, IF_GATES), F_IF)
-    primary = amplitude(tones.read_wrdata(path, PRIMARY), usb)
-    secondary = amplitude(tones.read_wrdata(path, SECONDARY), usb)
+    columns = tones.read_wrdata_columns(path, 4)
+    if_pin = amplitude(columns[IF_PIN], F_IF)
+    if_gates = amplitude(columns[IF_GATES], F_IF)
+    primary = amplitude(columns[PRIMARY], usb)
+    secondary = amplitude(columns[SECONDARY], usb)
     output = amplitude(rfout, usb)
     for name, value in (("IF pin", if_pin), ("IF gates", if_gates), ("primary", primary),
                         ("secondary", secondary)):
@@ -45,9 +46,8 @@ def stage_gains(path, rfout):
 def main():
     try:
         path = tones.run_file(WAVEFORM)
-        rfout = tones.read_wrdata(path, RFOUT)
-        gate_p = tones.read_wrdata(path, LO_GATE_P)
-        gate_n = tones.read_wrdata(path, LO_GATE_N)
+        rfout, gate_p, gate_n = (tones.read_wrdata_columns(path, 3)[column]
+                                 for column in (RFOUT, LO_GATE_P, LO_GATE_N))
 
         powers = tones.sideband_powers(rfout, F_LO, F_IF, T_START, T_STOP)
         spurs = tones.spur_powers(rfout, F_LO, F_IF, T_START, T_STOP)

@@ -52,6 +52,19 @@ def run_file(name):
 
 def read_wrdata(path, column=0):
     """One value column of an ngspice wrdata file, with its time column."""
+    table, path = _read_table(path)
+    return _waveform(table, column, path)
+
+
+def read_wrdata_columns(path, count):
+    """The COUNT value columns of an ngspice wrdata file, each with its time column, from one reading."""
+    table, path = _read_table(path)
+    if table.shape[1] != 2 * count:
+        raise WaveformError(f"{path}: {table.shape[1] // 2} value columns, expected {count}")
+    return [_waveform(table, column, path) for column in range(count)]
+
+
+def _read_table(path):
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"{path}: waveform file not found")
@@ -77,9 +90,12 @@ def read_wrdata(path, column=0):
     for number, tokens in lines:
         if len(tokens) != width:
             raise WaveformError(f"{path} line {number}: {len(tokens)} columns, expected {width} (file cut short?)")
-        rows.append([_parse(token, path, number) for token in tokens])
-    table = np.array(rows)
+        rows.append([parse_number(token, path, number) for token in tokens])
+    return np.array(rows), path
 
+
+def _waveform(table, column, path):
+    width = table.shape[1]
     if not 0 <= column < width // 2:
         raise WaveformError(f"{path}: value column {column} requested, the file has {width // 2}")
     time = table[:, 2 * column]
@@ -96,13 +112,14 @@ def _is_number(token):
     return True
 
 
-def _parse(token, path, number):
+def parse_number(token, path, number, error=WaveformError):
+    """A finite number from one token of line NUMBER of a file, or ERROR saying where it is not."""
     try:
         value = float(token)
     except ValueError:
-        raise WaveformError(f"{path} line {number}: '{token}' is not a number") from None
+        raise error(f"{path} line {number}: '{token}' is not a number") from None
     if not math.isfinite(value):
-        raise WaveformError(f"{path} line {number}: '{token}' is not a finite number")
+        raise error(f"{path} line {number}: '{token}' is not a finite number")
     return value
 
 

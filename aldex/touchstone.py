@@ -1,10 +1,11 @@
-import math
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 import skrf
+
+from aldex import tones
 
 Z0_OHM = 50.0
 FOLDER = re.compile(r"^(?P<corner>\w+?)_if_cm_(?P<if_cm>\d+(?:\.\d+)?)$")
@@ -50,7 +51,7 @@ def read_sparameters(path, ports):
         if len(tokens) != width:
             raise TouchstoneError(
                 f"{path} line {number}: {len(tokens)} columns, expected {width} (file cut short?)")
-        table[row] = [_parse(token, path, number) for token in tokens]
+        table[row] = [tones.parse_number(token, path, number, TouchstoneError) for token in tokens]
 
     frequency = table[:, 0]
     if not frequency[0] > 0 or not np.all(np.diff(frequency) > 0):
@@ -89,16 +90,6 @@ def _columns(header, ports, path, number):
         state = "missing" if missing else f"beyond {ports} port(s)"
         raise TouchstoneError(f"{path} line {number}: {label} {state}")
     return columns
-
-
-def _parse(token, path, number):
-    try:
-        value = float(token)
-    except ValueError:
-        raise TouchstoneError(f"{path} line {number}: '{token}' is not a number") from None
-    if not math.isfinite(value):
-        raise TouchstoneError(f"{path} line {number}: '{token}' is not a finite number")
-    return value
 
 
 # WRITING
