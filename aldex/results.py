@@ -27,9 +27,7 @@ def run_line(run_folder, report):
         raise SystemExit(f"{checkout} is not a git checkout: {commit.stderr.strip()}")
     return (f"From `signoff run signoff/{report['name']}.toml` (signoff {report['version']}, "
             f"{when:%Y-%m-%d %H:%M} UTC) in a checkout of commit {commit.stdout.strip()}, "
-            f"verdict {report['verdict']}; signoff labels the rows "
-            f"{', '.join(netlists)}. The Netlists column names the blocks that each row's bench "
-            f"simulated from their extracted layout; every other block is its schematic.")
+            f"verdict {report['verdict']}; signoff labels the rows {', '.join(netlists)}.")
 
 
 def spec_rows(config_path):
@@ -80,13 +78,20 @@ def with_netlists(table, run_folder, config_path):
     return "\n".join(out)
 
 
-def results_table(run_folder):
+def spec_run(run_folder):
+    """The run line, signoff's table with its Netlists column, and the configuration of one run."""
     table = (run_folder / "spec" / "table.md").read_text().strip()
     if not table.startswith("| Row"):
         raise SystemExit(f"{run_folder}/spec/table.md is not the table of a spec run")
     report = json.loads((run_folder / "report.json").read_text())
-    table = with_netlists(table, run_folder, Path("signoff") / f"{report['name']}.toml")
-    return f"{run_line(run_folder, report)}\n\n{table}"
+    config_path = Path("signoff") / f"{report['name']}.toml"
+    return run_line(run_folder, report), with_netlists(table, run_folder, config_path), config_path
+
+
+def results_table(run):
+    line, table, _ = run
+    return (f"{line} The Netlists column names the blocks that each row's bench simulated from their "
+            f"extracted layout; every other block is its schematic.\n\n{table}")
 
 
 def stage_table(run_folder):
@@ -96,11 +101,7 @@ def stage_table(run_folder):
     lines = ["| Run | Balun | Core | Transformer | RF buffer | Weaker sideband (dB) |",
              "|---|---|---|---|---|---|"]
     for folder in folders:
-        figures = {}
-        for line in (folder / "post.log").read_text().splitlines():
-            match = FIGURE.match(line.strip())
-            if match:
-                figures[match[1]] = float(match[2])
+        figures = run_figures(folder, "post.log")
         missing = [name for name in STAGES if name not in figures]
         if missing:
             raise SystemExit(f"{folder}/post.log: no {', '.join(missing)}")
@@ -119,11 +120,10 @@ def run_figures(folder, log):
     return figures
 
 
-def datasheet_table(run_folder):
+def datasheet_table(run):
     """Every row of the whole circuit as an RST list table, with where its figure comes from."""
-    table = with_netlists((run_folder / "spec" / "table.md").read_text().strip(), run_folder,
-                          Path("signoff") / "aldex.toml")
-    rows = spec_rows(Path("signoff") / "aldex.toml")
+    _, table, config_path = run
+    rows = spec_rows(config_path)
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - Row", "     - Limit", "     - Worst", "     - At", "     - Status", "     - From"]
     for line in table.splitlines()[2:]:
@@ -141,10 +141,11 @@ def datasheet_table(run_folder):
     return "\n".join(lines)
 
 
+# The gain error's worst is its largest magnitude, printed with its sign
 MODEL_FIGURES = [
     ("iip3_dbm", "IIP3 (dBm)", "min"),
     ("model_p1db_dbm", "Input P1dB (dBm)", "min"),
-    ("gain_error_db", "Gain, model minus transistors (dB)", "max"),
+    ("gain_error_db", "Gain, model minus transistors (dB)", "magnitude"),
     ("noise_floor_dbm_hz", "Noise floor (dBm/Hz)", "max"),
     ("noise_converted_dbm_hz", "of which converted (dBm/Hz)", "max"),
     ("lo_feedthrough_dbm", "LO feedthrough (dBm)", "max"),
@@ -172,11 +173,11 @@ def model_table(run_folder):
         lines += [f"     - {figures[figure]:.2f}" for figure, _, _ in MODEL_FIGURES]
     lines.append("   * - Worst")
     for figure, _, sense in MODEL_FIGURES:
-        where, value = model.worst({name: figures[figure] for name, figures in runs.items()}, sense)
-        if figure == "gain_error_db":
-            where, value = model.worst({name: abs(figures[figure]) for name, figures in runs.items()}, "max")
-            value = runs[where][figure]
-        lines.append(f"     - {value:.2f} ({where.replace('_if_cm_', ', ')} V)")
+        if sense == "magnitude":
+            where, _ = model.worst({name: abs(figures[figure]) for name, figures in runs.items()}, "max")
+        else:
+            where, _ = model.worst({name: figures[figure] for name, figures in runs.items()}, sense)
+        lines.append(f"     - {runs[where][figure]:.2f} ({where.replace('_if_cm_', ', ')} V)")
     return "\n".join(lines)
 
 
@@ -184,30 +185,25 @@ def replace_block(text, name, body, rst=False):
     begin, end = (f".. {name}:begin", f".. {name}:end") if rst else (f"<!-- {name}:begin -->", f"<!-- {name}:end -->")
     if begin not in text or end not in text:
         raise SystemExit(f"the {name} markers are missing")
-    if rst:
-        head, rest = text.split(begin, 1)
-        _, tail = rest.split(end, 1)
-        return f"{head}{begin}\n\n{body}\n\n{end}{tail}"
+    gap = "\n\n" if rst else "\n"
     head, rest = text.split(begin, 1)
     _, tail = rest.split(end, 1)
-    return f"{head}{begin}\n{body}\n{end}{tail}"
+    return f"{head}{begin}{gap}{body}{gap}{end}{tail}"
 
 
 def main(argv):
     if len(argv) < 3:
         raise SystemExit("usage: python3 -m aldex.results README RUN_FOLDER [RUN_FOLDER ...]")
     readme, run_folders = Path(argv[1]), [Path(folder) for folder in argv[2:]]
+    runs = [spec_run(folder) for folder in run_folders]
     text = readme.read_text()
-    text = replace_block(text, "results", "\n\n".join(results_table(folder) for folder in run_folders))
+    text = replace_block(text, "results", "\n\n".join(results_table(run) for run in runs))
     text = replace_block(text, "stages", stage_table(run_folders[0]))
     readme.write_text(text)
 
     sheet = DATASHEET.read_text()
-    line = run_line(run_folders[0], json.loads((run_folders[0] / "report.json").read_text()))
-    line = line.split(" The Netlists column")[0]
-    sheet = replace_block(sheet, "run", line.replace("`", "``"),
-                          rst=True)
-    sheet = replace_block(sheet, "results", datasheet_table(run_folders[0]), rst=True)
+    sheet = replace_block(sheet, "run", runs[0][0].replace("`", "``"), rst=True)
+    sheet = replace_block(sheet, "results", datasheet_table(runs[0]), rst=True)
     sheet = replace_block(sheet, "model", model_table(run_folders[0]), rst=True)
     DATASHEET.write_text(sheet)
 
