@@ -107,6 +107,7 @@ Benches
 - **Parameters in expressions.** ngspice's ``.param`` expressions do not know pi, so the middle-node bench writes the constant out.
 - **Band rows follow a bench.** ``signoff sim ... --at if_cm=...`` on upconv also ran the band's LO frequencies of conversion_gain_band, so ``make midnode`` pins f_lo to 2.44 GHz.
 - **The S-parameter analysis needs two ports.** ngspice's ``.sp`` refuses a single port, so the RF output bench uses the IFP termination as its second port and keeps only S11.
+- **The spiral that resonates the middle node is not the one of most gain.** The middle-node spirals were first sized to resonate the node's 102 fF at 2.44 GHz (42 nH), but at tt, 0.25 V the gain kept rising to 84 nH (-0.05 dB at 42 nH, +0.04 dB at 84 nH against none). The cause was not established; ``make midnode`` sweeps 0.7 to 2 times the resonant value instead of trusting one size.
 - **Settling read the IF.** The first settling figure compared the supply current in two halves of the IF period and read the IF-rate change of the balun's current as 2 to 3 % of drift. It now compares whole IF periods, and the sideband gain of the first IF period with the second (upconv).
 
 Behavioural model
