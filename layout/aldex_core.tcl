@@ -14,8 +14,8 @@ set upper_l 0.15
 set upper_nf 8
 set lo_cap_w 22             ;# XCLP, XCLN
 set lo_cap_l 22
-set tune_cap_w 19.2         ;# XCT
-set tune_cap_l 19.2
+set tune_cap_w 18.3         ;# XCT
+set tune_cap_l 18.3
 set bias_res_l 41           ;# XRLP, XRLN
 set bias_res_strips 3       ;# odd, so the two ends lie on opposite sides
 set deq_res_l 1.75          ;# XRQ

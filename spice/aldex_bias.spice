@@ -18,7 +18,7 @@ XN2 PG IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=20 nf=2 ad=2.9 as=5.8 pd=20.5
 * PFET MIRRORS, 40/2 UNITS AT 50 UA
 XP0 PG PG VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 m=2 mult=2
 XPS PG PDB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ holds the mirror off in power-down
-XP3 VLOB PG VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 m=15 mult=15  $ 0.75 mA into the replica stack
+XP3 VLOB PG VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 m=17 mult=17  $ 0.75 mA into the replica stack
 XP4 VIFB PG VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XP5 CG PG VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
@@ -32,8 +32,8 @@ XVI GB VIFB VX VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=40 nf=5 ad=6.96 as=6.96 p
 XVR0 VX VSS VSS sky130_fd_pr__res_high_po_2p85 L=40  $ two 4.7 kOhm strips, 100 uA at tt
 XVR1 VX VSS VSS sky130_fd_pr__res_high_po_2p85 L=40
 XGP2 GB GB VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 m=2 mult=2  $ 80/2 units; a lower VSG leaves XVI in saturation at ss_hot
-XP1 ILO GB VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9  $ 50 uA at tt into the LO buffer; the LO swing follows it 1:1
-XP2 IRF GB VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9  $ 50 uA at tt into the RF buffer
+XP1 ILO GB VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 m=8 mult=8  $ 50 uA at tt into the LO buffer; the LO swing follows it 1:1
+XP2 IRF GB VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 m=8 mult=8  $ 50 uA at tt into the RF buffer
 
 * REPLICA STACK AT 50 UA A FINGER
 * XRU sets VLOB and XRL sets VIFB, each from many core fingers. An offset of
@@ -48,10 +48,10 @@ XRL RM VIFB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 p
 * so the pair is large and matched, and XP4 and XP5 match.
 XCA VIFB CG RM VSS sky130_fd_pr__nfet_01v8 L=2 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 XCB CG CG VM VSS sky130_fd_pr__nfet_01v8 L=2 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
-XRM0 VM VMH VSS sky130_fd_pr__res_high_po_2p85 L=4.75  $ four 700 ohm strips, two in series twice; 35 mV at 50 uA
-XRM1 VMH VSS VSS sky130_fd_pr__res_high_po_2p85 L=4.75
-XRM2 VM VMH VSS sky130_fd_pr__res_high_po_2p85 L=4.75
-XRM3 VMH VSS VSS sky130_fd_pr__res_high_po_2p85 L=4.75
+XRM0 VM VMH VSS sky130_fd_pr__res_high_po_2p85 L=3.6  $ four 700 ohm strips, two in series twice; 35 mV at 50 uA
+XRM1 VMH VSS VSS sky130_fd_pr__res_high_po_2p85 L=3.6
+XRM2 VM VMH VSS sky130_fd_pr__res_high_po_2p85 L=3.6
+XRM3 VMH VSS VSS sky130_fd_pr__res_high_po_2p85 L=3.6
 
 * POWER-DOWN CLAMPS
 XNF VIFB PDH VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

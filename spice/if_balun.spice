@@ -50,26 +50,26 @@ XMBLEEDN MIDN IREF VDDSW VDDSW sky130_fd_pr__pfet_01v8 L=1 W=480 nf=24 ad=69.6 a
 * junctions from the tail node and the body effect from the stack.
 XM2P OUTN MIDP SOURCEP TAIL sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1000 nf=40 ad=145 as=152.25 pd=1011.6 ps=1062.18 m=4 mult=4 ; weak inversion for headroom, 2000 um2 for matching
 XM2N OUTP MIDN SOURCEN TAIL sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1000 nf=40 ad=145 as=152.25 pd=1011.6 ps=1062.18 m=4 mult=4
-XRSP0 SOURCEP TAIL VSS sky130_fd_pr__res_high_po_5p73 L=0.7 ; ten 112 ohm strips, 11 ohm, sets the stage 2 gain
-XRSP1 SOURCEP TAIL VSS sky130_fd_pr__res_high_po_5p73 L=0.7
-XRSP2 SOURCEP TAIL VSS sky130_fd_pr__res_high_po_5p73 L=0.7
-XRSP3 SOURCEP TAIL VSS sky130_fd_pr__res_high_po_5p73 L=0.7
-XRSP4 SOURCEP TAIL VSS sky130_fd_pr__res_high_po_5p73 L=0.7
-XRSP5 SOURCEP TAIL VSS sky130_fd_pr__res_high_po_5p73 L=0.7
-XRSP6 SOURCEP TAIL VSS sky130_fd_pr__res_high_po_5p73 L=0.7
-XRSP7 SOURCEP TAIL VSS sky130_fd_pr__res_high_po_5p73 L=0.7
-XRSP8 SOURCEP TAIL VSS sky130_fd_pr__res_high_po_5p73 L=0.7
-XRSP9 SOURCEP TAIL VSS sky130_fd_pr__res_high_po_5p73 L=0.7
-XRSN0 SOURCEN TAIL VSS sky130_fd_pr__res_high_po_5p73 L=0.7 ; ten 112 ohm strips, 11 ohm, sets the stage 2 gain
-XRSN1 SOURCEN TAIL VSS sky130_fd_pr__res_high_po_5p73 L=0.7
-XRSN2 SOURCEN TAIL VSS sky130_fd_pr__res_high_po_5p73 L=0.7
-XRSN3 SOURCEN TAIL VSS sky130_fd_pr__res_high_po_5p73 L=0.7
-XRSN4 SOURCEN TAIL VSS sky130_fd_pr__res_high_po_5p73 L=0.7
-XRSN5 SOURCEN TAIL VSS sky130_fd_pr__res_high_po_5p73 L=0.7
-XRSN6 SOURCEN TAIL VSS sky130_fd_pr__res_high_po_5p73 L=0.7
-XRSN7 SOURCEN TAIL VSS sky130_fd_pr__res_high_po_5p73 L=0.7
-XRSN8 SOURCEN TAIL VSS sky130_fd_pr__res_high_po_5p73 L=0.7
-XRSN9 SOURCEN TAIL VSS sky130_fd_pr__res_high_po_5p73 L=0.7
+XRSP0 SOURCEP TAIL VSS sky130_fd_pr__res_high_po_5p73 L=8.0 ; ten 112 ohm strips, 11 ohm, sets the stage 2 gain
+XRSP1 SOURCEP TAIL VSS sky130_fd_pr__res_high_po_5p73 L=8.0
+XRSP2 SOURCEP TAIL VSS sky130_fd_pr__res_high_po_5p73 L=8.0
+XRSP3 SOURCEP TAIL VSS sky130_fd_pr__res_high_po_5p73 L=8.0
+XRSP4 SOURCEP TAIL VSS sky130_fd_pr__res_high_po_5p73 L=8.0
+XRSP5 SOURCEP TAIL VSS sky130_fd_pr__res_high_po_5p73 L=8.0
+XRSP6 SOURCEP TAIL VSS sky130_fd_pr__res_high_po_5p73 L=8.0
+XRSP7 SOURCEP TAIL VSS sky130_fd_pr__res_high_po_5p73 L=8.0
+XRSP8 SOURCEP TAIL VSS sky130_fd_pr__res_high_po_5p73 L=8.0
+XRSP9 SOURCEP TAIL VSS sky130_fd_pr__res_high_po_5p73 L=8.0
+XRSN0 SOURCEN TAIL VSS sky130_fd_pr__res_high_po_5p73 L=8.0 ; ten 112 ohm strips, 11 ohm, sets the stage 2 gain
+XRSN1 SOURCEN TAIL VSS sky130_fd_pr__res_high_po_5p73 L=8.0
+XRSN2 SOURCEN TAIL VSS sky130_fd_pr__res_high_po_5p73 L=8.0
+XRSN3 SOURCEN TAIL VSS sky130_fd_pr__res_high_po_5p73 L=8.0
+XRSN4 SOURCEN TAIL VSS sky130_fd_pr__res_high_po_5p73 L=8.0
+XRSN5 SOURCEN TAIL VSS sky130_fd_pr__res_high_po_5p73 L=8.0
+XRSN6 SOURCEN TAIL VSS sky130_fd_pr__res_high_po_5p73 L=8.0
+XRSN7 SOURCEN TAIL VSS sky130_fd_pr__res_high_po_5p73 L=8.0
+XRSN8 SOURCEN TAIL VSS sky130_fd_pr__res_high_po_5p73 L=8.0
+XRSN9 SOURCEN TAIL VSS sky130_fd_pr__res_high_po_5p73 L=8.0
 XRLP0 OUTP VSS VSS sky130_fd_pr__res_high_po_5p73 L=28.725 ; four 1.7 k strips, 425 ohm, 0.85 V at 2 mA
 XRLP1 OUTP VSS VSS sky130_fd_pr__res_high_po_5p73 L=28.725
 XRLP2 OUTP VSS VSS sky130_fd_pr__res_high_po_5p73 L=28.725

@@ -3,8 +3,8 @@
 * TAIL MIRROR
 * The swing at the core's upper gates follows the tail current, about 4 mV per tail finger
 * at tt. Retune it with nf and W of XMTAIL together (2.5 um a finger).
-XMREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ one tail finger at 50 uA
-XMTAIL TAIL IREF VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=90 nf=36 ad=13.05 as=13.775 pd=100.44 ps=106.02  $ 36 fingers, 1.9 mA at tt; 0.15 V peak at the upper gates keeps the lower core devices in triode
+XMREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=8 ad=2.9 as=3.625 pd=24.32 ps=30.4  $ one tail finger at 50 uA
+XMTAIL TAIL IREF VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=65 nf=26 ad=9.425 as=10.15 pd=72.54 ps=78.08  $ 36 fingers, 1.9 mA at tt; 0.15 V peak at the upper gates keeps the lower core devices in triode
 
 * GATE BIAS REPLICA
 XMSINK PMIRROR IREF VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 50 uA into the pfet mirror
@@ -28,7 +28,7 @@ XM2 OUTN GATEN TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=7.25 
 * The de-Q resistors go from each drain to VDD, not across the tank, so that they also damp the
 * common-mode resonance of the spirals and the drain capacitance near 15 GHz. Placed across the
 * tank they leave a 0.12 V ring at the sixth LO harmonic on the core's upper gates.
-XCTANK OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3  $ 1.0 pF across, 2.42 GHz with the 2 nH spirals and the core
-XRDEQP OUTP VDD VSS sky130_fd_pr__res_high_po_5p73 L=4  $ 300 ohm, loaded Q near 4 against the MIM corners
-XRDEQN OUTN VDD VSS sky130_fd_pr__res_high_po_5p73 L=4
+XCTANK OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=20 L=20  $ 1.0 pF across, 2.42 GHz with the 2 nH spirals and the core
+XRDEQP OUTP VDD VSS sky130_fd_pr__res_high_po_5p73 L=6  $ 300 ohm, loaded Q near 4 against the MIM corners
+XRDEQN OUTN VDD VSS sky130_fd_pr__res_high_po_5p73 L=6
 .ends lo_buffer
