@@ -33,7 +33,7 @@ XVR0 VX VSS VSS sky130_fd_pr__res_high_po_2p85 L=40  $ two 4.7 kOhm strips, 100 
 XVR1 VX VSS VSS sky130_fd_pr__res_high_po_2p85 L=40
 XGP2 GB GB VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 m=2 mult=2  $ 80/2 units; a lower VSG leaves XVI in saturation at ss_hot
 XP1 ILO GB VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 m=8 mult=8  $ 50 uA at tt into the LO buffer; the LO swing follows it 1:1
-XP2 IRF GB VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 m=8 mult=8  $ 50 uA at tt into the RF buffer
+XP2 IRF GB VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 m=16 mult=16  $ 50 uA at tt into the RF buffer
 
 * REPLICA STACK AT 50 UA A FINGER
 * XRU sets VLOB and XRL sets VIFB, each from many core fingers. An offset of
@@ -46,8 +46,8 @@ XRL RM VIFB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 p
 * XCA is a common-gate stage from RM to VIFB, so RM settles where XCA's VGS
 * equals XCB's, at the 35 mV across XRM. VIFB moves six times as far as RM,
 * so the pair is large and matched, and XP4 and XP5 match.
-XCA VIFB CG RM VSS sky130_fd_pr__nfet_01v8 L=2 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
-XCB CG CG VM VSS sky130_fd_pr__nfet_01v8 L=2 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+XCA VIFB CG RM VSS sky130_fd_pr__nfet_01v8 L=2 W=400 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
+XCB CG CG VM VSS sky130_fd_pr__nfet_01v8 L=2 W=400 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
 XRM0 VM VMH VSS sky130_fd_pr__res_high_po_2p85 L=3.6  $ four 700 ohm strips, two in series twice; 35 mV at 50 uA
 XRM1 VMH VSS VSS sky130_fd_pr__res_high_po_2p85 L=3.6
 XRM2 VM VMH VSS sky130_fd_pr__res_high_po_2p85 L=3.6

@@ -1,7 +1,7 @@
 .subckt rf_buffer VDD VSS IN VRFB RFD RFOUT IREF
 
 * GATE BIAS THROUGH THE SECONDARY
-XMREPLICA IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ one finger of XMAMP at 50 uA
+XMREPLICA IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22  $ one finger of XMAMP at 50 uA
 XRBIAS IREF VRFB VSS sky130_fd_pr__res_high_po_0p35 L=10  $ 11 kOhm, keeps the winding current out of the bias pin
 XCBIAS VRFB VSS sky130_fd_pr__cap_mim_m3_1 W=44 L=44  $ 3.9 pF, 17 ohm at 2.44 GHz against 1 kOhm at the gate
 
