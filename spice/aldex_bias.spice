@@ -1,5 +1,7 @@
 * ALDEX bias and power-down
-.subckt aldex_bias VDD VSS IBIAS PD PDH VIFB VLOB IBAL ILO IRF
+.subckt aldex_bias VDD VSS IBIAS PD PDH VIFB VLOB IBAL ILO IRF VIFR
+* VIFR is XRL's gate. The top level joins it to VIFB, and the bias loop testbench
+* opens the middle-node loop there.
 
 * POWER-DOWN BUFFER
 XPI1 PDB PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -40,7 +42,7 @@ XP2 IRF GB VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=80 nf=8 ad=11.6 as=14.5 pd=82.3
 * XRU against the core's uppers then moves the core current by about 1 % a
 * millivolt, and its middle node by a third of the offset.
 XRU VLOB VLOB RM VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=15 mult=15
-XRL RM VIFB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=16 mult=16  $ XRU's 0.75 mA and XCA's 50 uA
+XRL RM VIFR VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=16 mult=16  $ XRU's 0.75 mA and XCA's 50 uA
 
 * MIDDLE-NODE LOOP
 * XCA is a common-gate stage from RM to VIFB, so RM settles where XCA's VGS
