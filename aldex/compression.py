@@ -6,6 +6,7 @@ from scipy.optimize import minimize_scalar
 
 ONE_DB_LOAD = 1 - 10 ** (-1 / 20)  # c * p at the 1 dB point
 MIN_DROP_DB = 1e-6  # smallest fitted drop at the top level taken as compression
+REACH_DB = 3.0  # farthest that a fitted 1 dB point may lie above the top level
 DUPLICATE_DB = 1e-6
 
 
@@ -26,6 +27,8 @@ def fit_compression(points):
     """Input 1 dB compression point from (input dBm, gain dB) points in any order.
 
     The gain is fitted as G0 + 20 log10(1 - c p), with p the input power in mW.
+    The sweep's top level is returned as a lower bound unless the gain there
+    has dropped from its peak and the fitted point lies at most REACH_DB above it.
     """
     levels, gains = _validate(points)
     powers = 10 ** (levels / 10)
@@ -60,6 +63,12 @@ def fit_compression(points):
     if drop_db < MIN_DROP_DB:
         return CompressionFit(float(levels.max()), True, gain0, c, residual)
     ip1db = 10 * math.log10(ONE_DB_LOAD / c)
+
+    # Gain that rises before it falls fits a 1 dB point far past the sweep,
+    # which is an extrapolation, not a measurement.
+    top_gain = gains[np.argmax(levels)]
+    if gains.max() - top_gain < MIN_DROP_DB or ip1db > levels.max() + REACH_DB:
+        return CompressionFit(float(levels.max()), True, gain0, c, residual)
     return CompressionFit(ip1db, False, gain0, c, residual)
 
 

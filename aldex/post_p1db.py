@@ -1,9 +1,10 @@
+import os
 import sys
 
 from aldex import tones
 from aldex.compression import CompressionError, fit_compression
 
-F_LO = 2.44e9
+F_LO = float(os.environ.get("SIGNOFF_F_LO", 2.44e9))  # the deck's default
 F_IF = 10e6
 T_START = 10e-9  # one IF period after 10 ns of settling, as in lo_leak
 T_STOP = 110e-9

@@ -1,6 +1,7 @@
-ALDEX input compression, three IF levels
+ALDEX input compression, three IF levels on the LO (2.44 GHz unless set)
 .param if_cm=0.3
 .param pif=-25
+.param f_lo=2.44e9
 .param vif={2*sqrt(2*50*1e-3*pwr(10, pif/10))}
 .include ../spice/aldex.spice
 
@@ -18,9 +19,9 @@ VIFN ifns 0 {if_cm}
 RIFN ifns ifn 50
 
 * LO, 0 DBM FROM 100 OHM DIFFERENTIAL
-VLOP lops 0 dc 0 sin(0 0.4472 2.44g)
+VLOP lops 0 dc 0 sin(0 0.4472 {f_lo})
 RLOP lops lop 50
-VLON lons 0 dc 0 sin(0 -0.4472 2.44g)
+VLON lons 0 dc 0 sin(0 -0.4472 {f_lo})
 RLON lons lon 50
 
 RLOAD rfout 0 50
