@@ -66,6 +66,66 @@ At the -15 dBm IF level each IF gate swings about 0.175 V peak, while the lower 
 
 The bias alone cannot hold this margin with room for mismatch: the balun's output common mode tops out near 1.04 V at ss_cold and 1.11 V at ss_hot, and a bias deep enough for the cold trough is too deep at hot. A robust fix lies in the drawn blocks: about 3 dB less balun gain (smaller swing per gate) with the RF buffer taking up the gain, more common-mode headroom at the balun's output, narrower or longer lower devices (more overdrive at the same current), or wider upper devices (a smaller rise of the middle node). The row stays listed with its figure.
 
+Repairs after the review of the finished single mixer
+------------------------------------------------------
+
+- **The compression fit reported an extrapolation as a measurement.** At tt, 0.35 V the gain rises from 4.45 dB at -25 dBm to 4.83 dB at -15 dBm and falls to 4.50 dB at -10 dBm (p1db). The fit of G0 + 20 log10(1 - c p) to those three points puts the 1 dB point at +3.3 dBm, 13 dB past the sweep, and printed it as measured. The fit now gives the sweep's top level as a lower bound (ip1db_bound = 1) unless the gain at the top level is below its peak and the fitted point lies at most 3 dB above the top level. A fitted point below the sweep is still printed, because it is the pessimistic reading. The test that expected a measured point 6 dB past the sweep now expects a bound, and its measured case is 2.9 dB past.
+- **The bias loop's break removed its largest load.** Opening the middle-node loop at XRL's gate takes XRL's 0.44 pF of gate capacitance off VIFB, which sets the loop's dominant pole. Without a copy of XRL in its place, a scratch run at tt gave about 37 MHz of unity-gain frequency and 66 deg of phase margin. bias_loop keeps a copy of XRL on VIFB with its channel on VSS, and a scratch deck of the whole circuit opened at the same gate agrees with it within 0.01 dB and 0.1 deg up to 80 MHz. The review's 27.3 dB of loop gain at tt agrees with ours, but its 17.2 MHz and about 82 deg came from a deck of its own, and the difference is not traced.
+
+The bias loop (bias_loop, broken at XRL's gate through 1 MH and 1 F, input common mode 0.3 V) was run with ``signoff sim signoff/aldex.toml bias_loop --corner CORNER -j 1`` at commit 31d0cc0 on 2026-12-21, with the core and balun extracted and joined and the bias block as its schematic. Every run found its operating point without the transient fallback.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Loop gain at 1 kHz (dB)
+     - Unity-gain frequency (MHz)
+     - Phase margin (deg)
+   * - tt
+     - 27.34
+     - 19.37
+     - 76.90
+   * - ss_cold
+     - 32.25
+     - 34.88
+     - 68.74
+   * - ss_hot
+     - 26.76
+     - 16.57
+     - 77.56
+   * - ff_cold
+     - 28.08
+     - 24.38
+     - 75.48
+
+Compression over the band at 0.35 V comes from p1db runs made with ``signoff sim signoff/aldex.toml p1db --corner CORNER --at f_lo=F --at if_cm=0.35 -j 1`` at commit 21e96f9 on 2026-12-21, one run per corner and LO frequency, core and balun extracted and joined. A figure marked "at least" is the sweep's top level, given as a bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LO 2.410 GHz (dBm)
+     - LO 2.440 GHz (dBm)
+     - LO 2.4735 GHz (dBm)
+   * - tt
+     - at least -10
+     - at least -10
+     - at least -10
+   * - ss_cold
+     - -12.89
+     - -12.92
+     - -12.94
+   * - ss_hot
+     - at least -10
+     - at least -10
+     - at least -10
+   * - ff_cold
+     - -13.30
+     - -13.60
+     - -13.83
+
+At ff_cold, 0.25 V gave -13.55 dBm at 2.44 GHz and -13.76 dBm at 2.4735 GHz (same command and commit), 0.06 to 0.07 dB above 0.35 V, so the band's row runs at 0.35 V alone. The core's triode margin at -15 dBm in the same runs was -126.8 to -114.6 mV at ss_cold, -93.8 to -81.6 mV at ff_cold and -29.5 to -25.1 mV at tt over the band, and 62.2 to 76.0 mV at ss_hot.
+
 Crossings
 ---------
 
@@ -100,6 +160,8 @@ The clean-clone CI run of 2026-12-20 took 47.5 minutes against the 30 that the c
 
 With all of these, the clean-clone CI run of commit 8b76883 (2026-12-21, `CI=true bash .ci/run` with an empty HOME, nothing else running) took 13 min 30 s wall and 78.8 min of CPU time on the 8 cores, every configuration included. The model bench (eight runs of about 75 s of CPU each) and its planted fault (eight more) took the clean-clone run of commit e163c3f (2026-12-21) to 14 min 46 s wall; its CPU time was not measured.
 
+One run of each transient bench at tt, 0.35 V, 2.44 GHz, timed with ``time`` around ``signoff sim ... -j 1`` at commit 21e96f9 (2026-12-21, with other jobs on the machine), took 55.0 s of CPU for p1db, 46.6 s for upconv and 31.0 s for lo_leak (``--samples 0``, no mismatch). At the other corners and LO frequencies a p1db run took 51.8 to 64.9 s.
+
 Benches
 -------
 
@@ -127,4 +189,4 @@ Choices that differ from the plan
 - The LO and RF buffers take their reference current from the overdrive-tracking reference, not from a copy of IBIAS (see gain over corners).
 - The LO swing at the upper gates is 0.1 to 0.15 V, not 0.35 to 0.5 V, so that the lower devices stay in triode over the cycle (review case S2).
 - The balun's stage 1 loads are diode-connected pfets, not resistors, and its balance rests on the tail's common-mode leak against the cross-feedback, as the review table notes under R1.
-- The cross-feedback resistors and the common-mode loop end on ports of the balun (FBP, FBN, CMS, CMI) that the top level joins, so that the loop benches can break them without a second copy of the circuit.
+- The cross-feedback resistors and the common-mode loop end on ports of the balun (FBP, FBN, CMS, CMI) that the top level joins, so that the loop benches can break them without a second copy of the circuit. The bias block's middle-node loop is opened the same way, at XRL's gate, which is its own port (VIFR) joined to VIFB at the top level.
