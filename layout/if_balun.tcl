@@ -33,7 +33,7 @@ set repcg_l 0.5
 set rs_l 8.0 ;         # XRSP*, XRSN*, ten a side
 set rdc_l 5.78 ;       # XRDCP*, XRDCN*, five a side
 set rl_l 28.725 ;      # XRLP*, XRLN*, four a side
-set rf_l 34.021 ;      # XRFP, XRFN
+set rf_l 24.5 ;      # XRFP, XRFN
 set rcm_l 16.169 ;     # XRCMP, XRCMN
 set rtap_l 3.14 ;      # XRTAPP, XRTAPN
 set ccm_side 22 ;      # XCCM

@@ -82,8 +82,8 @@ XRLN3 OUTN VSS VSS sky130_fd_pr__res_high_po_5p73 L=28.725
 * CROSS-FEEDBACK
 * Stage 1 drives the two gates in antiphase, so the signal each resistor feeds
 * forward from its gate to the output leaves the outputs balanced.
-XRFP FBP MIDP VSS sky130_fd_pr__res_high_po_5p73 L=34.021 ; 2 k, loop gain near 0.1
-XRFN FBN MIDN VSS sky130_fd_pr__res_high_po_5p73 L=34.021
+XRFP FBP MIDP VSS sky130_fd_pr__res_high_po_5p73 L=24.5 ; 2 k, loop gain near 0.1
+XRFN FBN MIDN VSS sky130_fd_pr__res_high_po_5p73 L=24.5
 
 * TAIL
 XMTAILF TAIL IREF VDDSW VDDSW sky130_fd_pr__pfet_01v8 L=1 W=1000 nf=50 ad=145 as=150.8 pd=1014.5 ps=1055.08 m=2 mult=2 ; fixed 2.5 mA, L=1 for output resistance at low Vds
