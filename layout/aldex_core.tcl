@@ -14,7 +14,7 @@ set upper_l 0.15
 set upper_nf 8
 set lo_cap_w 22             ;# XCLP, XCLN
 set lo_cap_l 22
-set tune_cap_w 19.2         ;# XCT
+set tune_cap_w 9.505        ;# XCTA, XCTB, each half of the tuning MIM
 set tune_cap_l 19.2
 set bias_res_l 41           ;# XRLP, XRLN
 set bias_res_strips 3       ;# odd, so the two ends lie on opposite sides
@@ -28,18 +28,23 @@ set cap_gap 1.4             ;# between MIM bottom plates
 set bottom -7.0
 set vlob_y -6.3
 
-# Lower-row tracks. Each middle node climbs the same height to its upper
-# group, so the four MA..MD paths have equal length.
-set lower_track {MA 3.3 MD 2.6 MB 1.9 MC 1.2}
-set vss_track {-0.8 -2.6}
+# Lower-row tracks, top to bottom. Exchanging A with D and B with C turns the
+# order end for end, so each middle node has the mirror image of its partner's
+# neighbours and opposite LO phases couple equally on both outputs. A VSS track
+# lies between the middle nodes and each IF gate track.
+set lower_track {MB 2.8 MA 2.1 MD 1.4 MC 0.7}
+set vss_track {3.5 0.0 -1.4 -2.8}
 set if_gate_y 4.3
-set riser 5.5
+set shield_y 4.835          ;# VSS shields outside the IF gate tracks
 set riser_x {MA -7.0 MB -2.8 MC 2.8 MD 7.0}
 
-# Upper-group tracks about upper_y
+# Upper-group tracks about upper_y. The right group is the mirror image of the
+# left one, with D in place of A and C in place of B, so the pairs share heights.
 set drain_track 1.6
+set source_track {MA -0.2 MD -0.2 MB -1.6 MC -1.6}
 set gate_inner 3.0
 set gate_outer 3.65
+set riser_clear 3.0         ;# LO risers to the upper groups' outer ring sides
 
 # NETS BY CELL
 set lower_gate {A IFP B IFN C IFP D IFN}
@@ -134,12 +139,6 @@ proc ring {cell} {
     close $file
     lmap v [list $a $b $c $d] {expr {$v * 0.005}}
 }
-# x of a placed MIM's bottom plate strip
-proc strip_x {name} {
-    lassign $::placed($name) cell
-    lassign [lindex [centres $cell via3] 0] lx
-    lindex [at $name $lx 0] 0
-}
 proc on_grid {value} {
     expr {round($value / 0.005) * 0.005}
 }
@@ -168,18 +167,21 @@ place UPPERN $upper $ux2 $upper_y h
 
 place XRQ $deq_res 0 $deq_y 90
 
-# MIM row: XCT on the centre line, the LO caps beside it with their bottom
-# plate strips facing it. XCT is turned so that its own strip (OUTN) lies on
-# the top edge, and both LO caps face the same plain edge of it.
+# MIM row: the two halves of the tuning MIM stacked on the centre line, their
+# strips on the outer edges, and the LO caps beside them centred on the gap
+# with their strips facing it. Each LO cap then faces one edge of each half
+# and so both outputs alike.
 lassign [extent $tune_cap metal3] tx1 ty1 tx2 ty2
 lassign [extent $lo_cap metal3] cx1 cy1 cx2 cy2
+set tune_a_y [expr {$cap_bottom + $tx2}]
+set tune_b_y [expr {$tune_a_y - 2 * $tx1 + $cap_gap}]
+place XCTA $tune_cap 0 $tune_a_y 90
+place XCTB $tune_cap 0 $tune_b_y 270
 set lo_cap_x [expr {-$ty1 + $cap_gap + $cx2}]
-set lo_cap_y [expr {$cap_bottom - $cy1}]
-set tune_y [expr {$cap_bottom - $tx1}]
-place XCT $tune_cap 0 $tune_y 270
+set lo_cap_y [expr {$tune_a_y - $tx1 + $cap_gap / 2.0 - ($cy1 + $cy2) / 2.0}]
 place XCLP $lo_cap -$lo_cap_x $lo_cap_y
 place XCLN $lo_cap $lo_cap_x $lo_cap_y h
-set top_y [expr {$cap_bottom + max($tx2 - $tx1, $cy2 - $cy1)}]
+set top_y [expr {max($tune_b_y + $tx2, $lo_cap_y + $cy2)}]
 
 # bias resistors beside the lower row, top ends level with the top inner gate track
 set bias_ends [lsort -real -index 1 [centres $bias_res xpolycontact]]
@@ -284,14 +286,14 @@ foreach group {UPPERP UPPERN} letters {{A B B A} {D C C D}} {
 
     # sources, one track a net over the full width of the group
     foreach net $sources {
-        set y [expr {[dict get $lower_track $net] + $riser}]
+        set y [expr {$upper_y + [dict get $source_track $net]}]
         lassign [at $group [lindex $upper_stripes 2] 0] x1
         lassign [at $group [lindex $upper_stripes end-2] 0] x2
         hwire m2 $y $x1 $x2
     }
     set j 0
     foreach letter $pattern {
-        set y [expr {[dict get $lower_track M$letter] + $riser}]
+        set y [expr {$upper_y + [dict get $source_track M$letter]}]
         lassign [at $group [lindex $upper_stripes [expr {2 + 2 * $j}]] 0] x
         via via1 $x $y
 
@@ -320,28 +322,34 @@ foreach group {UPPERP UPPERN} letters {{A B B A} {D C C D}} {
 }
 
 # MIDDLE NODES
-# every riser is the same height, and every track spans the full row or group
+# Each riser crosses the lower tracks above its own, so every pair of middle
+# nodes crosses once. Every track spans the full row or group.
 dict for {net x} $riser_x {
     set y1 [dict get $lower_track $net]
-    set y2 [expr {$y1 + $riser}]
+    set y2 [expr {$upper_y + [dict get $source_track $net]}]
     via via2 $x $y1
     via via2 $x $y2
     vwire m3 $x $y1 $y2
 }
 
 # LO GATES
-# LGP joins at the XCLP bottom plate strip, LGN at the XCLN one
-set joint [dict create LGP [strip_x XCLP] LGN [strip_x XCLN]]
-set strip_bottom [expr {$cap_bottom + 0.14}]
+# LGP rises to the XCLP bottom plate, LGN to the XCLN one. The risers keep
+# clear of the upper groups, because each lies beside one group only.
+set joint [dict create LGP [expr {2 * $ux1 - $riser_clear}] LGN [expr {2 * $ux2 + $riser_clear}]]
+set strip_bottom [expr {$lo_cap_y + $cy1 + 0.14}]
 
 set top_inner [expr {$upper_y + $gate_inner}]
 set top_outer [expr {$upper_y + $gate_outer}]
 set bottom_inner [expr {$upper_y - $gate_inner}]
 set bottom_outer [expr {$upper_y - $gate_outer}]
+
+# Every gate track runs on past the far group to just short of the other
+# net's joint, so both nets have the same track ends over the groups.
+set far_end [expr {[dict get $joint LGN] - 0.56}]
 foreach {net side y} [list LGP 1 $top_inner LGP -1 $bottom_outer LGN 1 $top_outer LGN -1 $bottom_inner] {
-    set xs [concat [dict get $gate_vias "$net $side"] [dict get $joint $net]]
-    hwire m2 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
-    via via2 [dict get $joint $net] $y
+    set x [dict get $joint $net]
+    hwire m2 $y $x [expr {$x < 0 ? $far_end : -$far_end}]
+    via via2 $x $y
 }
 foreach net {LGP LGN} low [list $bottom_outer $bottom_inner] {
     vwire m3 [dict get $joint $net] $low $strip_bottom
@@ -370,28 +378,44 @@ foreach name {XRLP XRLN} net {LGP LGN} {
 hwire m2 $vlob_y {*}$vlob_ends
 
 # OUTPUTS
-# Drain tracks up to the XRQ ends and on into XCT, OUTP onto the top plate and
-# OUTN onto the bottom plate. The ports leave on metal5 over XCT, so that no
-# output wire runs beside an LO capacitor.
+# Drain tracks up to the XRQ ends, then metal5 over the MIM row, so that no
+# output wire runs beside an LO capacitor. The halves are anti-parallel: OUTP
+# drops onto the XCTA strip and the XCTB top plate, OUTN onto the XCTA top
+# plate and the XCTB strip, so each net carries one bottom plate.
 set deq_ends [lsort -real -index 0 [lmap e [centres $deq_res xpolycontact] {at XRQ {*}$e}]]
 set port_y [expr {$deq_y - 1.2}]
+lassign [lindex [centres $tune_cap via3] 0] strip
+lassign [lindex [centres $tune_cap mimcapcontact] 0] plate
+set drops [dict create \
+    OUTP [list [expr {$tune_a_y - $strip}] [expr {$tune_b_y + $plate}]] \
+    OUTN [list [expr {$tune_a_y - $plate}] [expr {$tune_b_y + $strip}]]]
 foreach net {OUTP OUTN} end $deq_ends side {-1 1} {
     lassign $end x y
     via via2 $x [expr {$upper_y + $drain_track}]
+    vwire m3 $x [expr {$upper_y + $drain_track}] $y
     via via2 $x $y
     via via1 [expr {$x - $side * 0.6}] $y
     hwire m2 $y $x [expr {$x - $side * 0.6}]
     via via3 $x $port_y
     via via4 $x $port_y
     vwire m5 $x $port_y $top_y 1.6
+    foreach drop_y [dict get $drops $net] {via via4 $x $drop_y}
     pin $net m5 $x [expr {$top_y - 0.8}] 0.8 0.8
-    if {$net eq "OUTP"} {
-        vwire m3 $x [expr {$upper_y + $drain_track}] $y
-        vwire m4 $x $port_y $tune_y 0.6
-    } else {
-        vwire m3 $x [expr {$upper_y + $drain_track}] [expr {$cap_bottom + 0.5}]
-    }
 }
+
+# SHIELDS
+# VSS tracks outside both IF gate tracks, and a third at the mirror image of
+# the upper one about the upper groups. The IF gate tracks then see no LO
+# track, and each outer gate track has the same ground beside it.
+set shields [list -$shield_y $shield_y [expr {2 * $upper_y - $shield_y}]]
+foreach y $shields {
+    hwire m2 $y $lx1 $lx2 0.28
+}
+foreach x [list [expr {2 * $ux1}] 0 [expr {2 * $ux2}]] {
+    via via1 $x -$shield_y
+    via via1 $x $shield_y
+}
+via via1 0 [lindex $shields end]
 
 # SUBSTRATE
 # upper rings and the XRQ ring down to the lower ring, bias resistor rings across
