@@ -87,6 +87,14 @@ Layout and extraction
 - **The extracted balun was too slow for the whole circuit.** The balun extracts finger by finger, about 780 devices, and one upconv run with it took more than 10 minutes (against about 35 s on the schematic), so the whole circuit first ran with the balun's schematic. `make extract` now takes Magic's netlist of each drawn block from `signoff extract` and joins each device's fingers (aldex/merge_fingers.py): same model, gate, bulk, length and finger width on the same pair of source/drain nets become one finger with m = n, and mult = n for the kit's mismatch, with ad, as, pd and ps summed on each net and shared over the copies; resistors, MIMs and every wiring capacitor are kept. A first form with W = n w and nf = n simulated under `signoff sim`, but `signoff run` writes nf = 1 in an extracted netlist, which left 1200 um single fingers with no model; m is the multiplier it keeps. The core goes from 70 transistors to 11 and the balun from 733 to 25. signoff/aldex.toml names these netlists as the blocks' extracted netlists, so every whole-circuit row runs on the extracted core and balun. Against Magic's own netlist of the core (balun schematic), the joined core in the nf form moved the tt gain at 0.25 V from 4.413 to 4.403 dB (`signoff sim` upconv at tt, 2026-12-21); the extracted balun then cost 0.10 dB (4.307 dB). The kit's mismatch scales with 1/sqrt(l w mult), so one draw for a joined device has the spread of its fingers' mean.
 - **Runs by hand differ from signoff's.** Running a bench's run.sp by hand with ngspice gave 0.58 mA a core cell, where signoff's run of the same file gives 0.51 mA, because signoff's ngspice starts in another compatibility mode. Every figure here is from signoff's runs.
 
+The review of the finished single mixer found three uneven parts of the drawn blocks. The figures in the next five notes come from `signoff sim signoff/aldex.toml upconv --corner CORNER --at if_cm=0.25 --at f_lo=2.44e9 -j 1` and `signoff sim signoff/aldex.toml xfmr --corner CORNER -j 1`, run on 2026-12-21 with the core and balun extracted and joined by `make extract`, at commit 3845ce3 (before) and 4bb111f (after). Capacitances are from Magic's netlists (build/extracted). Runs marked scratch used a copy of a joined netlist with the capacitors or devices named changed.
+
+- **Tuning MIM's bottom plate on one output.** XCT had its bottom plate on OUTN, which then carried 70.1 fF of wiring against OUTP's 63.1 fF (11.3 and 4.7 fF of it to VSS). XCT is now two anti-parallel halves, XCTA and XCTB, each 9.505 by 19.2 um (751.7 fF together against 751.9 fF for the single MIM, at the kit's typical values). They are stacked on the centre line with their via strips on the outer edges, so that each LO cap faces one edge of each half. OUTP now carries 70.5 fF and OUTN 70.7 fF. The two outputs together carry 8.0 fF more, 3.3 fF of it between them, so the primary's resonance fell from 2.4521 to 2.4494 GHz at tt and from 2.3542 to 2.3479 GHz at ss_hot (xfmr). Halves of 9.475 um put tt back at 2.4521 GHz (xfmr on a layout built with that value and not kept). XCT keeps its value here, so that retuning stays a change of its own.
+- **LO at RFOUT from uneven coupling.** The LO at RFOUT was -54.0 dBm at tt. Scratch runs that averaged the joined core's coupling capacitors over the circuit's two mirror symmetries (A with C and B with D, A with D and B with C) found the cause. Averaging only the couplings between middle nodes gave -65.3 dBm, only those of the LO gates -58.4 dBm, and all of them -69.5 dBm. The lower row's tracks ran MA MD MB MC, so MB lay beside MD (2.39 fF) while MA lay far from MC (0.52 fF), and the LO pulled cells B and D differently from A and C. The tracks now run MB MA MD MC, an order that the exchange of A with D and B with C turns end for end (MA to MC 0.48 fF, MB to MD 0.50 fF). The upper groups' source tracks share heights between mirrored cells, and VSS tracks lie between the IF gate tracks and the LO tracks (LGP to IFP 1.07 to 0.04 fF, LGN to IFP 0.14 to 0.01 fF). The LO risers keep 3 um from the upper groups, and every gate track has the same ends, so LGP's coupling less LGN's, summed over OUTP, MA and MB and less the same sum over OUTN, MC and MD, fell from 0.77 to 0.14 fF. The LO at RFOUT is now -69.5 dBm at tt and -73.7 dBm at ss_hot (was -57.0 dBm). The extra wiring on the LO gates (74.9 and 74.3 fF, was 71.8 and 70.7 fF) and on the outputs costs 0.036 dB of gain at tt (4.334 to 4.298 dB) and 0.21 dB at ss_hot (-1.463 to -1.677 dB), where the primary's detuning accounts for about 0.09 dB and the LO swing for about 0.08 dB (0.1366 to 0.1354 V).
+- **Shield vias against the IF gate tracks.** The first shields lay on the lower ring's long sides, and DRC failed (KLayout m2.2, Magic met2.2), because their via1 pads came within 0.04 um of the IF gate tracks. The shields lie 0.05 um further out.
+- **Tail diffusion on a dummy.** The review read the 551 um2 on a stage 2 dummy of the balun (as=551 on a device whose every terminal is TAIL) as tail capacitance that does not simulate. It is a second copy. Magic gives a dummy whose source and drain are one net a source terminal of zero length, and ext2spice writes the whole node's diffusion there. The 551 um2 are the whole node, 76 stripes of 7.25 um2. The tail current sources' drains already carry their 464 um2 to VDDSW, exactly the schematic's, and the other 87 um2 are the dummies' own stripes, in the well that is their own net, where no junction is biased. Moving the copy onto a real net would add 551 um2 of junction that does not exist, so the balun is unchanged. The same copy does simulate in the core, where the upper dummies' bulk is VSS: each output carries 17.95 um2 and 117 um of perimeter besides its drains' own 15.6 um2. With the copies removed from the joined core the primary resonates at 2.4595 GHz, not 2.4494 GHz (scratch xfmr, tt). This is not corrected here.
+- **Tail well not extracted.** Magic's rules for the kit extract no junction between an n-well and the substrate, so the stage 2 well (TAIL, 7774 um2 and 393 um of edge) adds 0.56 to 0.62 pF at 1.0 to 1.5 V of reverse bias (the kit's ps2nw diode model) that neither netlist holds. A scratch run with 0.57 pF from TAIL to VSS at ss_cold, 0.25 V moved the 50 MHz imbalance from 0.051 to 0.090 dB, the 50 MHz phase error from -0.76 to -0.88 deg and the common-mode loop's phase margin from 59.2 to 59.0 deg (balun_ac, cmfb_loop).
+
 Simulation speed
 ----------------
 
