@@ -19,7 +19,8 @@ set pair2_w 4000 ;     # XM2P, XM2N
 set pair2_l 0.5
 set pair1_w 160 ;      # XM1P, XM1N
 set pair1_l 0.5
-set ref_w 40 ;         # XMREF, XMREFCG, XMREFERR
+set ref_w 40 ;         # XMREF, XMREFERR
+set refcg_w 320 ;      # XMREFCG
 set ref_l 1
 set errl_w 4 ;         # XMERRLS, XMERRLR
 set errl_l 1
@@ -28,7 +29,7 @@ set errin_l 0.5
 set errt_w 240 ;       # XMERRT
 set nbias_w 300 ;      # XMNBIAS
 set bias_l 1
-set repcg_w 6.5 ;      # XMREPCG
+set repcg_w 52 ;       # XMREPCG
 set repcg_l 0.5
 set rs_l 8.0 ;         # XRSP*, XRSN*, ten a side
 set rdc_l 5.78 ;       # XRDCP*, XRDCN*, five a side
@@ -49,6 +50,10 @@ set load_nf 12
 set pair2_nf 20
 set pair1_finger 20
 set pair1_nf 2
+set ref_finger 20
+set ref_nf 20 ;        # XMREF 2, XMREFCG 16, XMREFERR 2
+set repcg_finger 6.5
+set repcg_nf 8
 
 # HELPERS
 proc rect {layer x1 y1 x2 y2} {
@@ -322,16 +327,21 @@ foreach {what total finger nf want} [list \
         bleed $bleed_w $bleed_finger $bleed_nf 2 \
         load $load_w $big_finger $load_nf 4 \
         pair2 $pair2_w $big_finger $pair2_nf 8 \
-        pair1 $pair1_w $pair1_finger $pair1_nf 4] {
+        pair1 $pair1_w $pair1_finger $pair1_nf 4 \
+        refcg $refcg_w $ref_finger 16 1 \
+        repcg $repcg_w $repcg_finger $repcg_nf 1] {
     if {[units $total $finger $nf] != $want} {error "$what needs [units $total $finger $nf] units"}
 }
 
-set ref [gen $pfet w [expr {$ref_w / 2}] l $ref_l nf 6 {*}$sides]
+if {2 * $ref_w + $refcg_w != $ref_finger * $ref_nf} {error "the reference array does not hold its three mirrors"}
+set ref [gen $pfet w $ref_finger l $ref_l nf $ref_nf {*}$sides]
+set ref_dummy [gen $pfet w $ref_finger l $ref_l nf 2 {*}$sides]
 set errl [gen $lvt w $errl_w l $errl_l nf 2 {*}$sides]
 set errin [gen $nfet w [expr {$errin_w / 8}] l $errin_l nf 16 {*}$sides]
 set errt [gen $nfet w [expr {$errt_w / 12}] l $bias_l nf 12 {*}$sides]
 set nbias [gen $nfet w [expr {$nbias_w / 12}] l $bias_l nf 12 {*}$sides]
-set repcg [gen $nfet w $repcg_w l $repcg_l nf 1 {*}$sides]
+set repcg [gen $nfet w $repcg_finger l $repcg_l nf $repcg_nf {*}$sides]
+set repcg_dummy [gen $nfet w $repcg_finger l $repcg_l nf 2 {*}$sides]
 set ccm [gen sky130_fd_pr__cap_mim_m3_1 w $ccm_side l $ccm_side]
 
 set rs [gen $wide l $rs_l nx 20 {*}$sides]
@@ -413,15 +423,14 @@ foreach {name cell side} [list XRDC $rdc -1 XRTAP $rtap 1] {
     set lift [expr {($ifp + $ifn) / 2.0 - [endoffset $cell]}]
     place $name $cell [expr {$side * ($pair1half + 3.0 + [halfwidth $cell])}] $lift
 }
-set repcgx [expr {[lindex [ring XRTAP] 2] + 2.0 + [halfwidth $repcg]}]
-place XMREPCG $repcg $repcgx $yn1
+row $yn1 [expr {[lindex [ring XRTAP] 2] + 2.0}] {REPCG_DL XMREPCG REPCG_DR} [list $repcg_dummy $repcg $repcg_dummy]
 
 # BIAS SIDE
 # reference mirror and error amplifier load beside the bleeds, in their well
-set refx [expr {[lindex [ring BLEED_DR] 2] + 2.0 + [halfwidth $ref]}]
-place XMREF $ref $refx [expr {$y1 + [padoffset $tailf] - [padoffset $ref]}]
+set refy [expr {$y1 + [padoffset $tailf] - [padoffset $ref]}]
+row $refy [expr {[lindex [ring BLEED_DR] 2] + 2.0}] {REF_DL XMREF REF_DR} [list $ref_dummy $ref $ref_dummy]
 set errly [expr {$y1 + 6.0}]
-place XMERRL $errl [expr {[lindex [ring XMREF] 2] + 2.0 + [halfwidth $errl]}] $errly
+place XMERRL $errl [expr {[lindex [ring REF_DR] 2] + 2.0 + [halfwidth $errl]}] $errly
 
 # loop capacitor right of the loads
 place XCCM $ccm 58.0 $y3
@@ -458,9 +467,9 @@ set xcms 34.0
 set xcmctrl 38.0
 set xcmi 42.0
 set xvifb 44.0
-set xiref [lindex [stripes XMREF] 1]
+set xiref [lindex [stripes REF_DL] 1]
 set xnbias 85.0
-set xerrmir 94.0
+set xerrmir [expr {[lindex [ring XMERRL] 2] - 0.5}]
 set xcgbias 97.0
 
 # HEADER AND TAIL ROWS
@@ -550,21 +559,31 @@ drop $xvdd [expr {$y1 + $vdd_b}]
 trunk $xpdh [expr {$y1 - $padtop}] $top_edge
 trunk $xvdd [expr {$y1 + $vdd_b}] $top_edge 2.0
 
-# reference mirror: VDDSW, IREF, CGBIAS, NBIAS drains left to right
+# reference mirror: sources on VDDSW, drains C C C C R E C C C C, with XMREFCG (C)
+# about the array's centre and XMREF (R) and XMREFERR (E) beside it
 set iref_d [expr {$y1 - 2.0}]
 set cgbias_d [expr {$y1 - 4.5}]
 set nbias_d [expr {$y1 - 6.5}]
 tap XMREF [evens XMREF] [expr {$y1 + $vddsw_a}]
 tap XMREF [evens XMREF] [expr {$y1 + $vddsw_b}]
-ringtap XMREF [expr {$y1 + $vddsw_a}]
+foreach name {REF_DL XMREF REF_DR} {ringtap $name [expr {$y1 + $vddsw_a}]}
+dummy REF_DL
+dummy REF_DR
 gatebar XMREF top
 set refd [stripes XMREF]
-via via1 [lindex $refd 1] $iref_d
-via via1 [lindex $refd 3] $cgbias_d
-via via1 [lindex $refd 5] $nbias_d
-track $iref_d [lindex $refd 1] [expr {$xiref + 0.5}]
-track $cgbias_d [lindex $refd 3] $xcgbias
-track $nbias_d [lindex $refd 5] $xnbias
+foreach k [odds XMREF] {
+    set j [expr {($k - 1) / 2}]
+    if {$j == 4} {
+        via via1 [lindex $refd $k] $iref_d
+    } elseif {$j == 5} {
+        via via1 [lindex $refd $k] $nbias_d
+    } else {
+        via via1 [lindex $refd $k] $cgbias_d
+    }
+}
+track $iref_d [lindex $refd 9] $xiref
+track $cgbias_d [lindex $refd 1] [lindex $refd end-1]
+track $nbias_d [lindex $refd 11] $xnbias
 drop $xiref $iref_d
 drop $xcgbias $cgbias_d
 drop $xnbias $nbias_d
@@ -867,17 +886,20 @@ track $cgbias [lindex [ring PAIR1_DL] 0] $xcgbias
 foreach {x y} [list $xifp $ifp $xifn $ifn $xmidp $midp_n1 $xmidn $midn_n1 $xcgbias $cgbias] {drop $x $y}
 foreach x $xvss {drop $x $vss_n1}
 
-# replica: source on IFCM, drain and gate on CGBIAS
+# replica between two dummies: sources on IFCM, drains and gates on CGBIAS
 set r [stripes XMREPCG]
-via via1 [lindex $r 0] $ifcm
-track $ifcm [lindex $tp 0] [lindex $r 0]
-ringtap XMREPCG $vss_n1
-set p [lindex [pads XMREPCG top] 0]
-set gx [expr {([lindex $p 0] + [lindex $p 1]) / 2.0}]
+set repcg_d [expr {$yn1 + 1.5}]
+foreach name {REPCG_DL XMREPCG REPCG_DR} {ringtap $name $vss_n1}
+dummy REPCG_DL
+dummy REPCG_DR
+tap XMREPCG [evens XMREPCG] $ifcm
+tap XMREPCG [odds XMREPCG] $repcg_d
+track $ifcm [lindex $tp 0] [lindex $r end]
+track $repcg_d [lindex $r 1] [lindex $r end-1]
+set p [pads XMREPCG top]
 set gy [gatebar XMREPCG top]
-via via1 [lindex $r 1] [expr {$yn1 + 1.5}]
-track $gy $gx [lindex $r 1]
-vwire m2 [lindex $r 1] [expr {$yn1 + 1.5}] $cgbias 0.4
+track $gy [expr {([lindex $p 0 0] + [lindex $p 0 1]) / 2.0}] [expr {([lindex $p end 0] + [lindex $p end 1]) / 2.0}]
+vwire m2 [lindex $r 3] $repcg_d $cgbias 0.4
 trunk $xcgbias $cgbias_d $cgbias
 
 # LONG TRUNKS

@@ -12,7 +12,7 @@ XMHEAD VDDSW PDH VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=750 nf=25 ad=113.1 as=
 
 * REFERENCE MIRROR
 XMREF IREF IREF VDDSW VDDSW sky130_fd_pr__pfet_01v8 L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; L as the tail, 1:50 to the fixed tail
-XMREFCG CGBIAS IREF VDDSW VDDSW sky130_fd_pr__pfet_01v8 L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 50 uA into the gate replica
+XMREFCG CGBIAS IREF VDDSW VDDSW sky130_fd_pr__pfet_01v8 L=1 W=40 nf=1 ad=5.8 as=6.525 pd=40.58 ps=45.65 m=8 mult=8 ; eight copies of XMREF, 400 uA for the eight replica fingers
 XMREFERR NBIAS IREF VDDSW VDDSW sky130_fd_pr__pfet_01v8 L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 50 uA for the error amplifier tail
 
 * COMMON-GATE BIAS
@@ -23,9 +23,9 @@ XMREFERR NBIAS IREF VDDSW VDDSW sky130_fd_pr__pfet_01v8 L=1 W=40 nf=1 ad=11.6 as
 * replica sees the same body effect as the input devices, which keeps the two
 * halves equal while the driven source moves against the substrate. CGBIAS has
 * no capacitor because the replica has to move the gates at the IF.
-XRTAPP IFP IFCM VSS sky130_fd_pr__res_high_po_1p41 L=3.14 ; 1 k each, the replica current lifts IFCM by 25 mV
+XRTAPP IFP IFCM VSS sky130_fd_pr__res_high_po_1p41 L=3.14 ; 1 k each, the 400 uA replica current lifts IFCM by 0.2 V
 XRTAPN IFN IFCM VSS sky130_fd_pr__res_high_po_1p41 L=3.14
-XMREPCG CGBIAS CGBIAS IFCM VSS sky130_fd_pr__nfet_01v8 L=0.5 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 ; W set in simulation for 1.6 mA a side
+XMREPCG CGBIAS CGBIAS IFCM VSS sky130_fd_pr__nfet_01v8 L=0.5 W=6.5 nf=1 ad=0.9425 as=1.178 pd=6.79 ps=8.488 m=8 mult=8 ; finger set in simulation for 1.6 mA a side, eight of them for a third of the threshold spread
 
 * STAGE 1
 XM1P MIDP CGBIAS IFP VSS sky130_fd_pr__nfet_01v8 L=0.5 W=160 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9 ; 1/gm near 65 ohm at 1.5 mA
