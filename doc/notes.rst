@@ -26,6 +26,46 @@ IF balun
 - **Common-gate current followed the resistor corner.** With its level from IREF times a resistor, stage 1 ran from 0.47 to 1.7 mA, return loss fell to 6.5 dB and the gain expanded 5.7 dB at -15 dBm (ff_cold, 0.35 V). The replica's source now sits on a divider from the switched supply.
 - **Slow wake-up with a latched state.** The common-gate bias node had 4 pF charged from 10 uA, so stage 1 stayed off for about 330 ns after PD fell. With a DC input step the outputs split to 0.22 and 1.46 V for about 150 ns before recovering, and the wake-up took 706 ns at tt (power_down). The cap is now 1 pF, the split is gone, the wake-up takes 329 to 366 ns over the corners (power_down), and the balance rows still pass (balun_ac).
 
+- **Replica current through the common-mode taps.** XMREPCG was redrawn as eight 6.5/0.5 um fingers and XMREFCG as eight copies of XMREF, so that the replica keeps its current density at a third of its threshold spread. Its 0.38 mA then leaves through XRTAPP and XRTAPN and lifts IFCM 0.19 V above the pins, where 50 uA lifted it 25 mV. XM1P and XM1N carry 4.95 mA in place of 1.59 mA, and XM1P sits at 0.27 V of VDS against 0.28 V of VDSAT (tt, 0.25 V, scratch operating point on the schematic). The gain's sigma under mismatch fell, but only because the gain itself fell by 7 dB. The layout passes DRC and LVS, but the balun's own locked row fails at ss_hot (21.6 deg at 0.25 V and 18.0 deg at 0.35 V, `signoff run signoff/if_balun.toml` at commit a398198, extracted). The runs below were made with `signoff sim signoff/aldex.toml` on 2026-12-21, with the core and balun extracted and joined, at commit 71e47e7 (before) and a398198 (after):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - Run
+       - Before
+       - After
+     * - Gain under mismatch, 16 samples
+       - lo_leak, ss_cold, 0.35 V
+       - -0.42 to 1.06 dB
+       - -7.03 to -6.50 dB
+     * - Sigma of that gain
+       - lo_leak, ss_cold, 0.35 V
+       - 0.389 dB
+       - 0.182 dB
+     * - Conversion gain
+       - upconv, tt, 0.25 V, 2.44 GHz
+       - -0.98 dB
+       - -11.06 dB
+     * - Supply current and power
+       - upconv, tt, 0.25 V, 2.44 GHz
+       - 19.57 mA, 35.2 mW
+       - 26.90 mA, 48.4 mW
+     * - Balun gain at 10 MHz (0.25 and 0.35 V)
+       - balun_ac, tt
+       - 3.21, 3.25
+       - 1.17, 1.24
+     * - Return loss (0.25 and 0.35 V)
+       - balun_ac, tt
+       - 23.9, 24.3 dB
+       - 15.7, 15.3 dB
+     * - Imbalance and phase error at 50 MHz, 0.25 V
+       - balun_ac, tt
+       - -0.06 dB, -1.91 deg
+       - -0.53 dB, 0.71 deg
+
+- **Taps scaled with the replica current (scratch, not kept).** Taps of 125 ohm (res_high_po_5p73, 1.16 um long) keep the lift at 25 mV with the eight-finger replica. On the schematic at tt, 0.25 V, stage 1 returns to 1.63 mA and the return loss to 25.7 dB (25.0 dB before), and the supply current rises by 0.43 mA (core_op). The balun's gain falls from 3.25 to 2.92, because the taps now load the pins against each other. With 16 samples at ss_cold, 0.35 V the gain's sigma is 0.294 dB against 0.387 dB before, with the gain about 1.2 dB lower (lo_leak). These runs used `signoff sim ... --schematic` on 2026-12-21, on commit a398198 with the taps changed in the working tree, and 71e47e7 for the figures before. The taps were kept at 1 k because they lie outside the replica change.
+
 LO and RF buffers
 -----------------
 

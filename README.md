@@ -81,7 +81,7 @@ Rows that are not met yet, or whose part is not built, stand in `signoff/pending
 
 ## Layout
 
-The core and the balun are drawn in Magic by one script each (`layout/aldex_core.tcl`, `layout/if_balun.tcl`) from the kit's device generators, wired by explicit paths. The core's four IF devices share one common-centroid row (A B C D D C B A A B C D D C B A, dummies at the ends), and its LO devices sit in two mirrored groups, one a drain, so that the LO and output routes are symmetric. The balun's input pair, stage 2 pair, loads, bleeds and resistor strips are interleaved in common centroid with dummies. Both pass DRC (KLayout and Magic) and LVS in their own configurations, where their locked rows run on Magic's netlist finger by finger. The whole circuit simulates the same netlists with each device's fingers joined into one (`make extract`, `aldex/merge_fingers.py`), every wiring capacitor kept, which leaves 11 transistors of 70 in the core and 25 of 733 in the balun; the joined core gives the gain of Magic's within 0.01 dB at tt. The pictures are made by `doc/layout_png.py` from the GDS that `make layout` writes.
+The core and the balun are drawn in Magic by one script each (`layout/aldex_core.tcl`, `layout/if_balun.tcl`) from the kit's device generators, wired by explicit paths. The core's four IF devices share one common-centroid row (A B C D D C B A A B C D D C B A, dummies at the ends), and its LO devices sit in two mirrored groups, one a drain, so that the LO and output routes are symmetric. The balun's input pair, stage 2 pair, loads, bleeds and resistor strips are interleaved in common centroid with dummies. Both pass DRC (KLayout and Magic) and LVS in their own configurations, where their locked rows run on Magic's netlist finger by finger. The whole circuit simulates the same netlists with each device's fingers joined into one (`make extract`, `aldex/merge_fingers.py`), every wiring capacitor kept, which leaves 11 transistors of 70 in the core and 27 of 762 in the balun; the joined core gives the gain of Magic's within 0.01 dB at tt. The pictures are made by `doc/layout_png.py` from the GDS that `make layout` writes.
 
 ![aldex_core](doc/aldex_core.png)
 
