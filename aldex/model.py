@@ -325,31 +325,131 @@ def imbalance(positive, negative):
 
 
 # NOISE
+#
+# ngspice has no periodic noise analysis, so the RF output noise floor is an
+# estimate from .noise: at the bias point for the IF path and for the noise
+# already at RF, and at frozen LO phases for the core's own noise.
+
+MIN_PHASES = 8  # below this the first harmonic of a modulation aliases onto the third
+
 
 def thermal_density(resistance, temp_c):
     """4 k T R, in V^2/Hz."""
     return 4 * BOLTZMANN * (temp_c + KELVIN) * resistance
 
 
-def noise_floor_dbm_hz(gain, input_density, direct_density, load_ohm=LOAD_OHM):
-    """RF output noise floor at LO + f, from the bias-point noise at f and at LO + f.
+def if_path_density(gain, gate_density):
+    """Density at RFOUT at LO + f of a noise at the core's IF gates at the offset f.
 
-    ngspice has no periodic noise analysis, so this is an estimate. The noise at
-    the core's middle nodes at the offset f, referred to the IF source as
-    input_density (V^2/Hz of EMF), is taken to be converted as the IF is: an
-    envelope gain of `gain` volts at RFOUT per volt of EMF puts gain^2 / 4 of it
-    at LO + f (half the envelope in each sideband). The noise already at LO + f
-    at the bias point (the upper devices, transformer, RF buffer and LO path),
-    direct_density at RFOUT in V^2/Hz, adds to it. The two are taken to be
-    uncorrelated (Razavi, RF Microelectronics, 2nd ed., Section 6.1, on noise in mixers).
+    The noise of the IF source and of the balun reaches the core as the IF
+    does, so it is converted as the IF is: an envelope gain of `gain` volts at
+    RFOUT per volt between the IF gates puts gain^2 / 4 of the gates' density
+    (V^2/Hz) at LO + f, half the envelope in each sideband.
     """
-    for label, value in (("gain", gain), ("input density", input_density), ("direct density", direct_density)):
+    for label, value in (("gain", gain), ("gate density", gate_density)):
         if not math.isfinite(value) or value < 0:
             raise ModelError(f"noise: {label} {value!r} is not a finite, non-negative number")
-    density = gain**2 / 4 * input_density + direct_density
+    return gain**2 / 4 * gate_density
+
+
+def phase_table(densities, name="phase table"):
+    """Densities at frozen LO phases as an array of phases by sources, checked.
+
+    Row j is the phase 2 pi j / N of the LO period, column s one noise source.
+    """
+    try:
+        table = np.asarray(densities, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name}: not a table of numbers") from None
+    if table.ndim == 1:
+        table = table[:, np.newaxis]
+    if table.ndim != 2 or table.shape[1] == 0:
+        raise ModelError(f"{name}: expected phases by sources, got shape {table.shape}")
+    if table.shape[0] < MIN_PHASES:
+        raise ModelError(f"{name}: {table.shape[0]} phases, at least {MIN_PHASES} are needed")
+    if not np.all(np.isfinite(table)):
+        raise ModelError(f"{name}: a density is not finite")
+    if np.any(table < 0):
+        raise ModelError(f"{name}: a density is negative")
+    return table
+
+
+def modulation_harmonics(densities):
+    """Fourier coefficients H_k of each source's noise modulation h = sqrt(S) over the LO period.
+
+    h(t) = sum over k of H_k exp(j k w_LO t); row k of the result is H_k for
+    k = 0 to N/2, one column per source.
+    """
+    table = phase_table(densities)
+    modulation = np.sqrt(table)
+    return np.fft.rfft(modulation, axis=0) / table.shape[0]
+
+
+def converted_density(white, flicker=None):
+    """Density at LO + f of the core's noise, from its densities at frozen LO phases.
+
+    ngspice has no periodic noise analysis, so this is an estimate from .noise.
+    At each of N phases phi_j = 2 pi j / N the LO gates are held at their
+    voltages at that instant and .noise gives S_s(phi_j), the density that
+    source s (one device's channel, one resistor) puts into the core's output
+    current at the offset f. Quasi-statically the source's output current is
+    i_s(t) = h_s(t) n_s(t), with n_s stationary of unit density and
+    h_s = sqrt(S_s(w_LO t)) >= 0, since each source reaches the output through
+    its own cell and keeps its sign over the cycle. With
+    h_s(t) = sum_k H_k exp(j k w_LO t), the density of i_s at LO + f is
+    sum_k |H_k|^2 N_s(|f - (k - 1) f_LO|): the band at |f - (k - 1) f_LO|, moved
+    by the k-th harmonic of the modulation (the cyclostationary sum; for k = 1
+    and h = G cos(w_LO t) it is G^2 / 4, as for the IF). k = 0 is the noise
+    that is at LO + f already, which the bias-point run at RF counts. For a
+    white source every other band carries the same density, so the converted
+    part is sum_{k != 0} |H_k|^2 = mean(h^2) - mean(h)^2 (Parseval), the
+    variance of h over the cycle. A flicker source has density only in the
+    band at f, so it is converted through k = 1 alone: |H_1|^2. Sources are
+    independent, so their parts add.
+
+    white and flicker are tables of phases by sources, in the output's units
+    squared per Hz; the result is in the same units.
+    """
+    white = phase_table(white, "white phase table")
+    modulation = np.sqrt(white)
+    total = float(np.sum(np.mean(modulation**2, axis=0) - np.mean(modulation, axis=0) ** 2))
+    if flicker is not None:
+        flicker = phase_table(flicker, "flicker phase table")
+        if flicker.shape[0] != white.shape[0]:
+            raise ModelError(f"flicker phase table: {flicker.shape[0]} phases against {white.shape[0]}")
+        total += float(np.sum(np.abs(modulation_harmonics(flicker)[1]) ** 2))
+    return total
+
+
+def density_dbm_hz(density, load_ohm=LOAD_OHM):
+    """A density in V^2/Hz across the load as dBm/Hz."""
+    if not math.isfinite(density) or density < 0:
+        raise ModelError(f"noise: density {density!r} is not a finite, non-negative number")
     if density == 0:
-        raise ModelError("noise: the output density is zero, so a noise source is missing")
+        return -math.inf
     return 10 * math.log10(density / load_ohm / 1e-3)
+
+
+def noise_floor_dbm_hz(parts, load_ohm=LOAD_OHM):
+    """RF output noise floor at LO + f, in dBm/Hz, from each source's density at RFOUT.
+
+    ngspice has no periodic noise analysis, so this is an estimate from .noise.
+    parts maps each source (the IF source, the balun, the core, the
+    transformer with the RF buffer) to its density at RFOUT in V^2/Hz. The
+    sources are taken to be uncorrelated, so their densities add (Razavi,
+    RF Microelectronics, 2nd ed., Section 6.1, on noise in mixers). Returns the
+    floor and each part, in dBm/Hz.
+    """
+    if not parts:
+        raise ModelError("noise: no sources")
+    for label, value in parts.items():
+        if not isinstance(value, (int, float, np.floating)) or not math.isfinite(value) or value < 0:
+            raise ModelError(f"noise: {label} density {value!r} is not a finite, non-negative number")
+    total = sum(parts.values())
+    if total == 0:
+        raise ModelError("noise: the output density is zero, so a noise source is missing")
+    return density_dbm_hz(total, load_ohm), {label: density_dbm_hz(value, load_ohm)
+                                             for label, value in parts.items()}
 
 
 # WORST OVER RUNS

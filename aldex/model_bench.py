@@ -52,6 +52,13 @@ CHAIN_START = 20e-9
 CHAIN_STOP = 120e-9
 
 NOISE_OFFSET = F_IF  # from the LO
+PERIOD_STEPS = 40  # transient steps in one LO period
+FROZEN_PHASES = 20  # LO phases of the core's noise runs, a divisor of PERIOD_STEPS; 10 moved the converted core noise by 1 %
+IF_SOURCE = ("rifp", "rifn")  # the fixture's 50 ohm IF source resistors
+CORE = "xdut.xcore."
+BALUN = "xdut.xbalun."
+FLICKER = (".1overf", "_1overf")  # ngspice's names of a source's flicker part
+SUM_TOLERANCE = 1e-6  # of the total, for the sources of a noise run
 POLY_NOISE_LIMITS = (0.8, 1.25)  # measured over 4 k T R
 POLY_TEST_CURRENT = 10e-6
 
@@ -182,15 +189,16 @@ wrdata {waveform} {nodes}
 
 
 def small_signal_deck(run, top):
-    """Operating point, the balun's static sweep and AC gain, the two noise densities and the poly check."""
+    """Operating point, the balun's static sweep and AC gain, the noise runs and the poly check.
+
+    The noise between the IF gates at the offset and at RFOUT at LO + offset are
+    written out by source (rawfiles gates_noise.raw and rfout_noise.raw).
+    """
     if_source = "VIFP ifps 0 dc {if_cm} ac 1"
     narrow = (run.if_cm - BALUN_NARROW_V, run.if_cm + BALUN_NARROW_V, BALUN_NARROW_STEP_V)
     wide = (run.if_cm - BALUN_WIDE_V, run.if_cm + BALUN_WIDE_V, BALUN_WIDE_STEP_V)
     return f"""ALDEX model, bias-point runs
 {fixture(run, top, if_source, load="RLOAD rfout 0 50 noisy=0")}
-* MIDDLE NODES, SUMMED AS THE LO CONVERTS THEM
-BMID mid 0 v=v(xdut.xcore.ma)-v(xdut.xcore.mb)+v(xdut.xcore.mc)-v(xdut.xcore.md)
-
 * POLY RESISTOR ALONE
 IPOLY 0 poly dc {POLY_TEST_CURRENT} ac 1
 XPOLY poly 0 0 sky130_fd_pr__res_high_po_0p69 L=20
@@ -204,6 +212,12 @@ let gate_offset = v(xdut.ifgp) - v(xdut.ifgn)
 echo "MODEL poly_ohm $&poly_ohm"
 echo "MODEL gate_cm $&gate_cm"
 echo "MODEL gate_offset $&gate_offset"
+let vlob = v(xdut.vlob)
+let port_p = v(xdut.prip)
+let port_n = v(xdut.prin)
+echo "MODEL vlob $&vlob"
+echo "MODEL port_p $&port_p"
+echo "MODEL port_n $&port_n"
 
 dc vifp {narrow[0]:.6f} {narrow[1]:.6f} {narrow[2]}
 let gates = v(xdut.ifgp) - v(xdut.ifgn)
@@ -219,13 +233,12 @@ let balun_if = balun[4]
 echo "MODEL balun_low $&balun_low"
 echo "MODEL balun_if $&balun_if"
 
-noise v(mid) vifp lin 1 {NOISE_OFFSET} {NOISE_OFFSET}
-let middle_input_density = inoise_spectrum
-echo "MODEL middle_input_density $&middle_input_density"
+set filetype=ascii
+noise v(xdut.ifgp, xdut.ifgn) vifp lin 1 {NOISE_OFFSET} {NOISE_OFFSET} 1
+write gates_noise.raw
 
-noise v(rfout) vifp lin 1 {F_LO + NOISE_OFFSET} {F_LO + NOISE_OFFSET}
-let direct_density = onoise_spectrum
-echo "MODEL direct_density $&direct_density"
+noise v(rfout) vifp lin 1 {F_LO + NOISE_OFFSET} {F_LO + NOISE_OFFSET} 1
+write rfout_noise.raw
 
 noise v(poly) ipoly lin 1 1meg 1meg
 let poly_density = onoise_spectrum
@@ -297,6 +310,73 @@ def chain_deck(run, top):
 {transient(CHAIN_STOP, "chain.txt", "v(rfout)")}"""
 
 
+def frozen_phase_samples(count=FROZEN_PHASES):
+    """Indices into one LO period of PERIOD_STEPS samples of the frozen phases, evenly spaced."""
+    if count < model.MIN_PHASES or PERIOD_STEPS % count:
+        raise BenchError(f"{count} frozen phases: needs at least {model.MIN_PHASES} and to divide {PERIOD_STEPS}")
+    return [j * (PERIOD_STEPS // count) for j in range(count)]
+
+
+def frozen_deck(run, values, cycle, probes=""):
+    """The core alone at its bias, its LO gates held at each phase of the LO period in turn.
+
+    The IF gates, the LO gates' bias and the primary ports sit at the whole
+    circuit's operating point (values from the bias run); the LO gates take the
+    voltages that the staircase run gives them at rest, one phase at a time. At
+    each phase: the operating point, the AC gain from the IF gates to the
+    output current, and .noise of the output current by source (rawfile
+    frozen_NN.raw). The output is half the difference of the two port
+    currents, the floating current that a double-sideband drive of the
+    primary stands for. KLU stays off: it breaks .noise.
+    """
+    lgp, lgn = cycle
+    steps = []
+    for phase, sample in enumerate(frozen_phase_samples()):
+        steps.append(f"""alter vfp dc = {lgp[sample]:.9f}
+alter vfn dc = {lgn[sample]:.9f}
+op
+ac lin 1 {NOISE_OFFSET} {NOISE_OFFSET}
+let gain = v(hp) - v(hn)
+let gain_re = real(gain)
+let gain_im = imag(gain)
+echo "MODEL frozen_gain_re_{phase} $&gain_re"
+echo "MODEL frozen_gain_im_{phase} $&gain_im"
+noise v(hp, hn) vgp lin 1 {NOISE_OFFSET} {NOISE_OFFSET} 1
+write frozen_{phase:02d}.raw""")
+    newline = "\n"
+    return f"""ALDEX model, the core's noise at frozen LO phases
+.include {run.header}
+.include {run.netlist}
+
+* PORTS AT THE PRIMARY'S BIAS, THEIR CURRENTS SENSED: V(HP) - V(HN) IS HALF THEIR DIFFERENCE, IN A
+VPTP ptp 0 {values["port_p"]:.9f}
+VPTN ptn 0 {values["port_n"]:.9f}
+VPRP cpp ptp 0
+VPRN cpn ptn 0
+HP hp 0 VPRP 0.5
+HN hn 0 VPRN 0.5
+
+* IF GATES AT THE BALUN'S OUTPUT LEVEL, 1 V DIFFERENTIAL FOR THE AC GAIN
+VGP ifgp 0 dc {values["gate_cm"]:.9f} ac 0.5
+VGN ifgn 0 dc {values["gate_cm"]:.9f} ac 0.5 180
+
+* LO GATES HELD, THEIR BIAS AND THE COUPLING CAPACITORS' OUTER PLATES IN PLACE
+VLB vlob 0 {values["vlob"]:.9f}
+VLBP lobp 0 {{vdd}}
+VLBN lobn 0 {{vdd}}
+VFP xcore.lgp 0 {lgp[0]:.9f}
+VFN xcore.lgn 0 {lgn[0]:.9f}
+XCORE cpp cpn ifgp ifgn lobp lobn vlob 0 aldex_core
+{probes}
+.control
+set num_threads=1
+set filetype=ascii
+{newline.join(steps)}
+.endc
+.end
+"""
+
+
 def simulate(folder, name, deck):
     """Run one deck in the run folder; any ngspice failure stops the bench."""
     path = folder / f"{name}.sp"
@@ -336,6 +416,132 @@ def required(values, names, source):
     return [values[name] for name in names]
 
 
+# NOISE READING
+
+def read_noise_raw(path):
+    """Each vector of an ASCII rawfile of a one-frequency .noise run, in V/sqrt(Hz)."""
+    if not path.is_file():
+        raise BenchError(f"{path} not found")
+    lines = path.read_text(errors="replace").splitlines()
+    header = {}
+    for number, line in enumerate(lines):
+        key, _, value = line.partition(":")
+        if key in ("No. Variables", "No. Points"):
+            try:
+                header[key] = int(value)
+            except ValueError:
+                raise BenchError(f"{path} line {number + 1}: '{line}' carries no count") from None
+        if key in ("Variables", "Values"):
+            header[key] = number
+    if any(key not in header for key in ("No. Variables", "No. Points", "Variables", "Values")):
+        raise BenchError(f"{path}: not an ASCII rawfile")
+    if header["No. Points"] != 1:
+        raise BenchError(f"{path}: {header['No. Points']} frequencies, expected one")
+    count = header["No. Variables"]
+    names = [line.split()[1] if len(line.split()) >= 2 else ""
+             for line in lines[header["Variables"] + 1:header["Values"]]]
+    tokens = " ".join(lines[header["Values"] + 1:]).split()
+    if len(names) != count or len(tokens) != count + 1:
+        raise BenchError(f"{path}: {len(names)} names and {max(len(tokens) - 1, 0)} values for {count} vectors")
+    values = [tones.parse_number(token, path, header["Values"] + 2, BenchError) for token in tokens[1:]]
+    return dict(zip(names, values))
+
+
+def source_name(vector):
+    """The circuit path of a source from its onoise vector: rifp, xdut.xcore.xf8.m..."""
+    return re.sub(r"^[a-z]\.", "", re.sub(r"^onoise[._]", "", vector))
+
+
+def noise_sources(vectors, source):
+    """Each noise source's density at the output and its flicker part, both in V^2/Hz, by path.
+
+    A source is a device or resistor whose parts (channel, flicker, terminal
+    resistances) ngspice lists under its name; the sources' densities must add
+    up to the output's.
+    """
+    if "onoise_spectrum" not in vectors:
+        raise BenchError(f"{source}: no onoise_spectrum")
+    names = {name for name in vectors if name.startswith("onoise") and name != "onoise_spectrum"}
+
+    def is_part(name):
+        return any(name[index] in "._" and name[:index] in names for index in range(1, len(name)))
+
+    sources = {}
+    for name in sorted(names):
+        if is_part(name):
+            continue
+        total = vectors[name] ** 2
+        flicker = max((vectors.get(name + suffix, 0.0) ** 2 for suffix in FLICKER), default=0.0)
+        if not (math.isfinite(total) and math.isfinite(flicker)) or flicker > total * (1 + 1e-9):
+            raise BenchError(f"{source}: {name} has total {total!r} and flicker {flicker!r}")
+        sources[source_name(name)] = (total, min(flicker, total))
+    if not sources:
+        raise BenchError(f"{source}: no noise sources")
+    total = vectors["onoise_spectrum"] ** 2
+    summed = sum(density for density, _ in sources.values())
+    if not math.isfinite(total) or abs(summed - total) > SUM_TOLERANCE * total:
+        raise BenchError(f"{source}: the sources add up to {summed:.6g} V^2/Hz against {total:.6g}")
+    return sources
+
+
+def if_path_group(name):
+    """Which part of the IF path a source at the IF gates belongs to: the core's own noise is not."""
+    if name in IF_SOURCE:
+        return "source"
+    if name.startswith(CORE):
+        return "core"
+    return "balun"  # the balun, with the bias block's noise that reaches the gates through it
+
+
+def rf_group(name):
+    """Which part of the split a source of the noise already at RF belongs to."""
+    if name in IF_SOURCE:
+        return "source"
+    if name.startswith(CORE):
+        return "core"
+    if name.startswith(BALUN):
+        return "balun"
+    return "rf"  # the transformer, the RF buffer and its spiral, the LO path and the bias block
+
+
+def grouped(sources, group):
+    parts = {}
+    for name, (density, _) in sources.items():
+        parts[group(name)] = parts.get(group(name), 0.0) + density
+    return parts
+
+
+def read_phase_table(folder, count=FROZEN_PHASES):
+    """Sources and their white and flicker densities at each frozen phase, as phases by sources.
+
+    Every phase's rawfile must be there and list the same sources.
+    """
+    names = None
+    white, flicker = [], []
+    for phase in range(count):
+        path = folder / f"frozen_{phase:02d}.raw"
+        sources = noise_sources(read_noise_raw(path), path)
+        if names is None:
+            names = sorted(sources)
+        elif sorted(sources) != names:
+            raise BenchError(f"{path}: its sources differ from phase 0's")
+        white.append([sources[name][0] - sources[name][1] for name in names])
+        flicker.append([sources[name][1] for name in names])
+    return names, model.phase_table(white), model.phase_table(flicker)
+
+
+def frozen_gain(values, count=FROZEN_PHASES):
+    """Peak of the output current's envelope at the LO per volt between the IF gates, quasi-statically.
+
+    The AC gain G at each frozen phase, of period 2 pi over the LO, puts
+    2 |G_1| on the LO carrier.
+    """
+    gains = np.array([complex(*required(values, [f"frozen_gain_re_{phase}", f"frozen_gain_im_{phase}"],
+                                        "frozen.log")) for phase in range(count)])
+    phases = 2 * np.pi * np.arange(count) / count
+    return 2 * abs(np.mean(gains * np.exp(-1j * phases)))
+
+
 # STAIRCASE READING
 
 def phasors(waveform, start, stop):
@@ -363,8 +569,29 @@ def read_table(path, columns):
     return table[:, 0], table[:, 1::2]
 
 
+def gate_cycle(columns, end):
+    """One LO period of the LO gates' voltages, averaged over the WINDOW periods before end.
+
+    Sample i of PERIOD_STEPS lies at phase 2 pi i / PERIOD_STEPS of the LO from time zero.
+    """
+    cycle = []
+    for column in (columns[LO_GATE_P], columns[LO_GATE_N]):
+        if abs(column.step * PERIOD_STEPS - LO_PERIOD) > 1e-6 * LO_PERIOD:
+            raise BenchError(f"{column.source}: {LO_PERIOD / column.step:.4f} steps per LO period, "
+                             f"expected {PERIOD_STEPS}")
+        start = end - WINDOW * LO_PERIOD
+        if abs(start / LO_PERIOD - round(start / LO_PERIOD)) > 1e-6:
+            raise BenchError(f"{column.source}: the gates' window does not start on a whole LO period")
+        first = int(round((start - column.time[0]) / column.step))
+        if first < 0 or first + WINDOW * PERIOD_STEPS > len(column.value):
+            raise BenchError(f"{column.source}: the gates' window is not in the data")
+        cycle.append(column.value[first:first + WINDOW * PERIOD_STEPS].reshape(WINDOW, PERIOD_STEPS).mean(axis=0))
+    return cycle
+
+
 def read_staircase(path):
-    """Each level's LO phasors of the primary, secondary, RFOUT and LO gates."""
+    """Each level's LO phasors of the primary, secondary, RFOUT and LO gates, and the LO gates'
+    cycle at the first level, where the IF gates rest."""
     columns = tones.read_wrdata_columns(path, len(STAGE_NODES))
     _, ends = staircase()
     rows = []
@@ -388,7 +615,9 @@ def read_staircase(path):
         raise BenchError(
             f"{path}: RFOUT still moves by {100 * settle[worst] / largest:.2f} % of its largest "
             f"envelope at level {worst} ({LEVELS_V[worst]} V); hold the levels longer")
-    return rows
+    if LEVELS_V[0] != 0:
+        raise BenchError("the staircase must start at rest for the LO gates' cycle")
+    return rows, gate_cycle(columns, ends[0])
 
 
 def envelope_harmonics(waveform, orders=(1, 2, 3)):
@@ -518,9 +747,11 @@ def main():
         top = top_level(run.folder)
 
         small = echoed(simulate(run.folder, "bias", small_signal_deck(run, top)), "bias.log")
-        (poly_ohm, gate_cm, gate_offset, balun_low, balun_if, middle_density, direct_density,
-         poly_density) = required(small, ["poly_ohm", "gate_cm", "gate_offset", "balun_low", "balun_if",
-                                          "middle_input_density", "direct_density", "poly_density"], "bias.log")
+        (poly_ohm, gate_cm, gate_offset, balun_low, balun_if, poly_density) = required(
+            small, ["poly_ohm", "gate_cm", "gate_offset", "balun_low", "balun_if", "poly_density"], "bias.log")
+        required(small, ["vlob", "port_p", "port_n"], "bias.log")
+        gates_noise = noise_sources(read_noise_raw(run.folder / "gates_noise.raw"), "gates_noise.raw")
+        rfout_noise = noise_sources(read_noise_raw(run.folder / "rfout_noise.raw"), "rfout_noise.raw")
         poly_ratio = poly_density**2 / model.thermal_density(poly_ohm, run.temp_c)
         if not POLY_NOISE_LIMITS[0] <= poly_ratio <= POLY_NOISE_LIMITS[1]:
             raise BenchError(f"res_high_po makes {poly_ratio:.3g} of its 4 k T R in .noise")
@@ -535,7 +766,9 @@ def main():
         simulate(run.folder, "buffer", buffer_tone_deck(run, driven, gate_cm))
         buffer_drive, buffer_harmonics = read_buffer(run.folder / "buffer.txt")
         simulate(run.folder, "stages", stages_deck(run, driven, gate_cm))
-        rows = read_staircase(run.folder / "stages.txt")
+        rows, cycle = read_staircase(run.folder / "stages.txt")
+        frozen = echoed(simulate(run.folder, "frozen", frozen_deck(run, small, cycle)), "frozen.log")
+        _, white, flicker = read_phase_table(run.folder)
         chain, large = build_chains((narrow[0] - run.if_cm, narrow[1][:, 0]), (wide[0] - run.if_cm, wide[1][:, 0]),
                                     rows, harmonics, transformer_gain, buffer_drive, buffer_harmonics,
                                     balun_if / balun_low)
@@ -552,10 +785,22 @@ def main():
             p1db, p1db_bound = model.input_p1db_dbm(large), 0
         except model.NoCompression as bound:
             p1db, p1db_bound = bound.level_dbm, 1
-        envelope_gain = abs(chain.series()[1])
-        floor = model.noise_floor_dbm_hz(envelope_gain, middle_density**2, direct_density**2)
-        converted = model.noise_floor_dbm_hz(envelope_gain, middle_density**2, 0.0)
-        direct = model.noise_floor_dbm_hz(0.0, 0.0, direct_density**2)
+        # Noise at RFOUT at LO + f, in V^2/Hz: the IF path's at the IF gates converted as the IF is,
+        # the core's own from its frozen phases through the primary, and what is at RF already
+        after_balun = abs(model.Chain(chain.stages[1:]).series()[1])
+        if_path = grouped(gates_noise, if_path_group)
+        direct = grouped(rfout_noise, rf_group)
+        transimpedance = buffer_drive / BUFFER_TONE_A * chain.stages[3].a1  # RFOUT per floating current
+        core_converted = transimpedance**2 * model.converted_density(white, flicker)
+        parts = {
+            "source": model.if_path_density(after_balun, if_path.get("source", 0.0)) + direct.get("source", 0.0),
+            "balun": model.if_path_density(after_balun, if_path.get("balun", 0.0)) + direct.get("balun", 0.0),
+            "core": core_converted + direct.get("core", 0.0),
+            "rf": direct.get("rf", 0.0),
+        }
+        floor, split = model.noise_floor_dbm_hz(parts)
+        primary = buffer_drive / BUFFER_TONE_A / transformer_gain  # primary per floating current
+        frozen_gain_error = 20 * math.log10(frozen_gain(frozen) * primary / abs(chain.stages[1].a1))
         lo_peak, imbalance_db, phase_deg = feedthrough(rows, gate_offset)
         write_curves(chain, large, run.folder / "model_curves.csv")
     except (BenchError, ModelError, tones.WaveformError) as error:
@@ -566,8 +811,13 @@ def main():
         "iip3_dbm": iip3,
         "gain_error_db": model_gain - circuit_gain,
         "noise_floor_dbm_hz": floor,
-        "noise_converted_dbm_hz": converted,
-        "noise_direct_dbm_hz": direct,
+        "noise_source_dbm_hz": split["source"],
+        "noise_balun_dbm_hz": split["balun"],
+        "noise_core_dbm_hz": split["core"],
+        "noise_rf_dbm_hz": split["rf"],
+        "noise_core_converted_dbm_hz": model.density_dbm_hz(core_converted),
+        "noise_core_direct_dbm_hz": model.density_dbm_hz(direct.get("core", 0.0)),
+        "frozen_gain_error_db": frozen_gain_error,
         "model_gain_db": model_gain,
         "circuit_gain_db": circuit_gain,
         "model_p1db_dbm": p1db,

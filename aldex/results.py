@@ -147,7 +147,9 @@ MODEL_FIGURES = [
     ("model_p1db_dbm", "Input P1dB (dBm)", "min"),
     ("gain_error_db", "Gain, model minus transistors (dB)", "magnitude"),
     ("noise_floor_dbm_hz", "Noise floor (dBm/Hz)", "max"),
-    ("noise_converted_dbm_hz", "of which converted (dBm/Hz)", "max"),
+    ("noise_balun_dbm_hz", "of which the balun (dBm/Hz)", "max"),
+    ("noise_core_dbm_hz", "of which the core (dBm/Hz)", "max"),
+    ("noise_rf_dbm_hz", "of which transformer and RF buffer (dBm/Hz)", "max"),
     ("lo_feedthrough_dbm", "LO feedthrough (dBm)", "max"),
     ("circuit_lo_feedthrough_dbm", "LO, short transistor run (dBm)", "max"),
 ]
