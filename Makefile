@@ -5,7 +5,7 @@ PACKAGES := build/python-packages.stamp
 CROSSINGS := ss_cold_plow,ss_hot_plow,ff_hot_lowvdd,ff_cold_phigh
 CROSSING_BENCHES := core_op balun_ac balun_loop cmfb_loop rf_k xfmr upconv
 
-.PHONY: upconv test layout extract signoff results crossings midnode touchstone plots clean
+.PHONY: upconv test layout extract signoff results crossings midnode noise-check touchstone plots clean
 
 # Main job: the up-conversion bench at the typical corner
 upconv: $(PACKAGES) extract
@@ -58,6 +58,14 @@ midnode: $(PACKAGES) extract
 	signoff sim benches/midnode.toml midnode --corner tt --at if_cm=0.25 --at lmid=$(MIDNODE_SWEEP) \
 	    -j 2 --out build/midnode/sweep > build/midnode/sweep.log
 	$(PYTHON) -m aldex.midnode build/midnode/corners.log build/midnode/sweep.log
+
+# The core's converted noise from a seeded transient against the model's frozen-phase
+# estimate, at tt, outside CI (aldex/noise_check.py; its two transients run side by side)
+noise-check: $(PACKAGES) extract
+	mkdir -p build/noise_check
+	signoff sim benches/noise_check.toml noise_check --corner tt --at if_cm=0.25 -j 1 \
+	    --out build/noise_check/run > build/noise_check/run.log || { cat build/noise_check/run.log; exit 1; }
+	grep '^noise_check' build/noise_check/run.log
 
 # IF input and RF output S-parameters at the sign-off corners, outside CI
 CORNERS := tt,ss_cold,ss_hot,ff_cold
