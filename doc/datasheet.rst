@@ -370,10 +370,17 @@ The same bench makes a short run of the whole circuit at -25 dBm and prints the 
 the transistors' (``gain_error_db``). The LO feedthrough is the core's unbalanced LO at the primary,
 from the imbalance of its LO gates and its own halves, plus the balun's offset converted as the IF is.
 
-ngspice has no periodic noise analysis, so the noise floor is an estimate. The noise at the core's
-middle nodes at 10 MHz, from ``.noise`` at the bias point and referred to the IF source, is taken to
-be converted as the IF is, and the noise already at 2.45 GHz at RFOUT is added. The 50 ohm load is
-noiseless, and the bench checks that the kit's poly resistors make their thermal noise in ``.noise``.
+ngspice has no periodic noise analysis, so the noise floor at 2.45 GHz is an estimate from ``.noise``,
+split by source. The noise of the 50 ohm IF source and of the balun between the core's IF gates at
+10 MHz, from ``.noise`` at the bias point, is converted as the IF is. The core's own noise is
+converted through the LO's modulation of each device's noise: ``.noise`` of the core at 20 frozen LO
+phases (its LO gates held at their voltages at each instant, with the circuit's bias) gives each
+source's noise in the output current over the LO period, and its harmonics move it to 2.45 GHz
+(``aldex.model.converted_density``). The noise already at 2.45 GHz at RFOUT at the bias point (the
+core's own, the transformer, the RF buffer, the LO path and the bias) is added. A seeded transient
+of the core under its LO (``make noise-check``, in the notes) checks the frozen-phase estimate. The
+50 ohm load is noiseless, and the bench checks that the kit's poly resistors make their thermal noise
+in ``.noise``.
 
 The model bench's figures at every corner and common mode, from the same run (the short transistor
 run's LO is the LO line at RFOUT in the whole-circuit run that the gain is compared with):

@@ -119,6 +119,46 @@ Behavioural model
 - **A cubic chain did not compress.** At tt every stage's a3 is positive (the gain expands, as the p1db bench also shows at -15 dBm), so the chain cut at the cube never reached 1 dB of compression. The one-tone compression curve and the model's P1dB use fits of degree 7 to 9 over the wider range, and stop where a stage's input leaves the range that its fit has seen. Those fits' own third-order terms are not the series', so two-tone curves drawn from them met the IM3 line 1.6 dB away from the printed IIP3 (tt); the two-tone curves now come from the series and stop where it strays 1 dB from linear. Fitting only the orders above the cube on top of the series was tried and dropped: at ss_cold it put the gain at -15 and -10 dBm 0.7 and 0.8 dB above the p1db bench, where the plain wide fits agree within 0.1 dB.
 - **The LO feedthrough came out 19 dB high.** The gain after the core was first fitted against the primary's complex envelope, whose imaginary part the fit dropped; the model gave -35.2 dBm where the short run of the whole circuit gives -54.0 dBm (tt). It is now taken against the IF gate voltage, and the two agree within 0.5 dB at every corner.
 - **The second circuit fault.** An RF buffer bias replica drawn twice as wide as one amplifier finger halves the amplifier's current. It takes the IIP3 to -9.3 and -9.5 dBm at ss_cold (model bench, both common modes), past the -8 dBm limit, while the gain stays above -6 dB, so only the model's row catches it (tests/faults/rf_buffer_replica_width.patch).
+- **The core's own noise was converted as the IF is (review M5).** The first estimate referred all the noise at the core's middle nodes at 10 MHz to the IF source and converted it with the whole chain's gain: -145.4 dBm/Hz at tt, 0.25 V, -146.3 of it converted, about -147.7 of that the core's own (model bench, commit 3845ce3). But the LO does not convert a device's own noise through its transconductance: it moves the device's noise and the share of it that reaches the primary. The bench now splits the floor by source from .noise's contributions of each device: the 50 ohm IF source and the balun (with the little of the bias block that reaches the IF gates), between the IF gates at 10 MHz, converted as the IF is; the core's own from .noise of the core alone at 20 frozen LO phases (its LO gates held at their voltages at each instant of the staircase run's rest level, its IF gates, VLOB and ports at the circuit's operating point, KLU off), through the harmonics of each source's noise modulation (model.converted_density, whose docstring derives it); and the noise already at 2.45 GHz at the bias point (the core's, the transformer, the RF buffer, the LO path and the bias). The core's converted part came out 12 dB below the old figure at tt. 71 % of it is the upper devices' flicker at 10 MHz moved by the LO (the kit's nfet_01v8 at L = 0.15 um), 27 % the lower devices' channel noise; at ss_cold the lower devices' channel noise is 72 %. The frozen phases give back the core's conversion gain: twice the first harmonic of the AC gain over the cycle, through the primary's impedance from the buffer run, lies 0.04 to 0.46 dB above the tone run's a1 over the corners (frozen_gain_error_db). Ten phases moved the converted part by 1 % against 20 and 40, eight by 3 %, and four halved it (the third harmonic aliases onto the first).
+
+  The split from `signoff sim signoff/aldex.toml model --corner tt,ss_cold,ss_hot,ff_cold -j 2` (commit e8c732f, 2026-12-21, core and balun extracted), at 0.25 V; at 0.35 V each figure is within 0.2 dB, the floor -148.85 at tt and -145.63 at ff_cold. In dBm/Hz:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - IF source
+       - Balun
+       - Core (converted; already at RF)
+       - Transformer, RF buffer, LO path, bias
+       - Floor
+     * - tt
+       - -166.46
+       - -152.17
+       - -152.90 (-159.63; -153.94)
+       - -158.32
+       - -148.90
+     * - ss_cold
+       - -168.71
+       - -154.83
+       - -156.79 (-169.29; -157.05)
+       - -160.90
+       - -151.99
+     * - ss_hot
+       - -171.38
+       - -157.49
+       - -154.42 (-164.68; -154.84)
+       - -158.15
+       - -151.55
+     * - ff_cold
+       - -162.46
+       - -147.59
+       - -151.20 (-156.71; -152.64)
+       - -158.41
+       - -145.68
+
+  The balun dominates at ff_cold and ss_cold, the core (through its noise already at RF, mostly the 650 ohm de-Q resistor and the devices' channels) at ss_hot, and the two share tt within 0.8 dB. The IF source lies 14 to 15 dB under the balun. The bench's CPU time at tt, both common modes, -j 1, run side by side with the commit before it so that both saw the same load: 163.3 s against 160.1 s (`/usr/bin/time -v`); the frozen-phase deck takes about 0.5 s of each run.
+- **The seeded transient agrees with the frozen phases.** `make noise-check` (`signoff sim benches/noise_check.toml noise_check --corner tt --at if_cm=0.25 -j 1`, commit 343565e, 2026-12-21, core and balun extracted; 5.5 min wall, its two transients side by side) injects across each core transistor's channel a current sized from .noise at the frozen phases (the device's density at the output over the transfer that a 1 GOhm probe across its channel sees there), modulated over the LO period as the phases give it, at 100 times the device's noise power, from trrandom sources under the run's fixed seed (benches/noise_check.sp, aldex/noise_check.py). It reads RFOUT's density 6 to 30 MHz either side of the LO by Welch's method. With sources below 300 MHz only, white and flicker parts each at their 10 MHz density, the transient gives -160.83 dBm/Hz against -160.33 estimated (``|H_1|^2`` of each modulation), -0.50 dB. With white sources in a band about 2 LO it gives -168.52 against -168.46 (``|H_1|^2 + |H_3|^2``, from the bands at 2 LO + f and 2 LO - f), -0.06 dB: the white noise at 2 LO + f folds to LO + f as the estimate has it, which doubles the white part against the band at f alone. The two runs cover 98 % of the model's converted figure for these devices, -159.63 dBm/Hz (the bench's noise_core_converted_dbm_hz), and read 0.44 dB under it together. The reading's own spread is about 0.5 dB: the same check with seed 2 in the header (scratch, same commit) gave +0.47 and -0.77 dB.
 
 Choices that differ from the plan
 ---------------------------------
