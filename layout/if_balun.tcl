@@ -31,7 +31,7 @@ set nbias_w 300 ;      # XMNBIAS
 set bias_l 1
 set repcg_w 52 ;       # XMREPCG
 set repcg_l 0.5
-set rs_l 8.0 ;         # XRSP*, XRSN*, ten a side
+set rs_l 7.0 ;         # XRSP*, XRSN*, ten a side
 set rdc_l 5.78 ;       # XRDCP*, XRDCN*, five a side
 set rl_l 28.725 ;      # XRLP*, XRLN*, four a side
 set rf_l 24.5 ;      # XRFP, XRFN

@@ -20,7 +20,7 @@ XN2 PG IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=20 nf=2 ad=2.9 as=5.8 pd=20.5
 * PFET MIRRORS, 40/2 UNITS AT 50 UA
 XP0 PG PG VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 m=2 mult=2
 XPS PG PDB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ holds the mirror off in power-down
-XP3 VLOB PG VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 m=17 mult=17  $ 0.75 mA into the replica stack
+XP3 VLOB PG VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 m=17 mult=17  $ 0.85 mA into the replica stack, for overdrive at the cold corners
 XP4 VIFB PG VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XP5 CG PG VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
@@ -34,23 +34,23 @@ XVI GB VIFB VX VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=40 nf=5 ad=6.96 as=6.96 p
 XVR0 VX VSS VSS sky130_fd_pr__res_high_po_2p85 L=40  $ two 4.7 kOhm strips, 100 uA at tt
 XVR1 VX VSS VSS sky130_fd_pr__res_high_po_2p85 L=40
 XGP2 GB GB VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 m=2 mult=2  $ 80/2 units; a lower VSG leaves XVI in saturation at ss_hot
-XP1 ILO GB VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 m=8 mult=8  $ 50 uA at tt into the LO buffer; the LO swing follows it 1:1
-XP2 IRF GB VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 m=16 mult=16  $ 50 uA at tt into the RF buffer
+XP1 ILO GB VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 m=8 mult=8  $ 0.59 mA at tt into the LO buffer's eight-finger reference; the LO swing follows it 1:1
+XP2 IRF GB VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 m=16 mult=16  $ 1.2 mA at tt into the RF buffer's sixteen-finger replica
 
 * REPLICA STACK AT 50 UA A FINGER
 * XRU sets VLOB and XRL sets VIFB, each from many core fingers. An offset of
 * XRU against the core's uppers then moves the core current by about 1 % a
 * millivolt, and its middle node by a third of the offset.
 XRU VLOB VLOB RM VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=15 mult=15
-XRL RM VIFR VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=16 mult=16  $ XRU's 0.75 mA and XCA's 50 uA
+XRL RM VIFR VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=16 mult=16  $ XRU's 0.85 mA and XCA's 50 uA
 
 * MIDDLE-NODE LOOP
 * XCA is a common-gate stage from RM to VIFB, so RM settles where XCA's VGS
-* equals XCB's, at the 35 mV across XRM. VIFB moves six times as far as RM,
+* equals XCB's, at the 27 mV across XRM. VIFB moves six times as far as RM,
 * so the pair is large and matched, and XP4 and XP5 match.
 XCA VIFB CG RM VSS sky130_fd_pr__nfet_01v8 L=2 W=400 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
 XCB CG CG VM VSS sky130_fd_pr__nfet_01v8 L=2 W=400 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
-XRM0 VM VMH VSS sky130_fd_pr__res_high_po_2p85 L=3.6  $ four 700 ohm strips, two in series twice; 35 mV at 50 uA
+XRM0 VM VMH VSS sky130_fd_pr__res_high_po_2p85 L=3.6  $ four 550 ohm strips, two in series twice; 27 mV at 50 uA, low for overdrive at the cold corners
 XRM1 VMH VSS VSS sky130_fd_pr__res_high_po_2p85 L=3.6
 XRM2 VM VMH VSS sky130_fd_pr__res_high_po_2p85 L=3.6
 XRM3 VMH VSS VSS sky130_fd_pr__res_high_po_2p85 L=3.6
