@@ -17,7 +17,7 @@ XMAMP MIDDLE IN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=300 nf=60 ad=43.5 as=44
 XMCASCODE RFD CASCODE MIDDLE VSS sky130_fd_pr__nfet_01v8 L=0.15 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06  $ 12 fingers carry the 4.3 mA with 1 V of headroom
 
 * OUTPUT MATCH
-XRDEQ RFD VDD VSS sky130_fd_pr__res_high_po_5p73 L=4.9  $ 350 ohm, more gain than 270 ohm for the same current; K stays above 1.5
+XRDEQ RFD VDD VSS sky130_fd_pr__res_high_po_5p73 L=5.6  $ 390 ohm, more gain than 270 ohm for the same current; K stays near 1.5 at ff_cold
 XCSERIES RFD RFOUT sky130_fd_pr__cap_mim_m3_1 W=19.5 L=19.5  $ 0.77 pF, 200 ohm to 50 ohm, centred for the MIM corners
 XRBLEED RFOUT VSS VSS sky130_fd_pr__res_high_po_0p35 L=10  $ 11 kOhm DC path for RFOUT, 0.5 % of the load
 .ends rf_buffer
