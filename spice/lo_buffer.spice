@@ -2,9 +2,11 @@
 
 * TAIL MIRROR
 * The swing at the core's upper gates follows the tail current, about 5 mV per tail finger
-* at tt. Retune it with nf and W of XMTAIL together (2.5 um a finger).
-XMREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=8 ad=2.9 as=3.625 pd=24.32 ps=30.4  $ eight tail fingers at 74 uA each, 0.59 mA at tt
-XMTAIL TAIL IREF VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=65 nf=26 ad=9.425 as=10.15 pd=72.54 ps=78.08  $ 26 fingers, 1.8 mA at tt; 0.10 to 0.17 V peak at the upper gates over the corners
+* at tt. Retune it with nf and W of XMTAIL together (5 um a finger). The pair is long and
+* wide, four times the area of 2.5/0.5 um fingers at the same overdrive, because its offset
+* sets the LO swing and with it the conversion gain.
+XMREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ eight tail fingers at 74 uA each, 0.59 mA at tt
+XMTAIL TAIL IREF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=130 nf=26 ad=18.85 as=20.3 pd=140.14 ps=150.8  $ 26 fingers, 1.8 mA at tt; 0.10 to 0.17 V peak at the upper gates over the corners
 
 * GATE BIAS REPLICA
 XMSINK PMIRROR IREF VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 50 uA into the pfet mirror
