@@ -3,7 +3,7 @@ CONFIG := signoff/aldex.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PACKAGES := build/python-packages.stamp
 CROSSINGS := ss_cold_plow,ss_hot_plow,ff_hot_lowvdd,ff_cold_phigh
-CROSSING_BENCHES := core_op balun_ac balun_loop cmfb_loop rf_k xfmr upconv
+CROSSING_BENCHES := core_op balun_ac balun_loop cmfb_loop bias_loop rf_k xfmr upconv
 
 .PHONY: upconv test layout extract signoff results crossings midnode noise-check touchstone plots clean
 

@@ -138,6 +138,7 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 | `make results` | rewrites the tables above from the last whole runs |
 | `make crossings` | each block's shortest benches at the crossings of the ranges beyond the sign-off corners, once, outside CI (`benches/crossings.toml`) |
 | `make midnode` | the up-conversion gain with and without spirals at the core's middle nodes, at tt, ss_hot and ff_cold, outside CI (`benches/midnode.toml`) |
+| `make noise-check` | a seeded transient of the core under its LO at tt, whose noise near the LO checks the model's frozen-phase estimate, outside CI (`benches/noise_check.toml`) |
 | `make touchstone` | Touchstone files of the IF input and RF output match at every sign-off corner, under `build/touchstone`, outside CI (`benches/sparams.toml`) |
 | `make plots` | the datasheet's curves in `doc/` from a whole run (`PLOT_RUN`, by default `build/signoff/aldex`; `RUN_NAME` names it in each footer) |
 
