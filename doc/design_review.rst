@@ -127,3 +127,53 @@ The first whole circuit, with every block as transistors, was reviewed in the sa
      - The balun's common-mode loop had only a stability row of the project's own.
      - Its phase margin is a locked row, and the project's own row was removed.
      - balun_cm_loop_phase_margin
+
+Review of the finished single mixer
+-----------------------------------
+
+The single mixer as first signed off with its core and balun extracted was reviewed again, from its netlists, benches, extracted netlists, layout scripts and the stored waveforms of a clean-clone sign-off run. Each finding keeps its identifier. The figures after each fix are from the clean-clone CI run named in the README's results, core and balun extracted, the other blocks schematic, unless a line names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 30 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - serious
+     - The gain-sigma row ran at ss_hot only, where the spread is least (0.456 dB at ss_cold against 0.304 dB at ss_hot, 16 samples), and the RF buffer's bias replica was one 5/0.15 um finger.
+     - The RF buffer's replica is sixteen amplifier fingers at the amplifier's density, the LO buffer's tail reference eight fingers at L = 1 um, the balun's common-gate replica eight fingers (its taps at 125 ohm, so that IFCM still sits 25 mV above the pins), and the bias block's middle-node pair four times larger. A scratch split traced the largest share to the balun's stage 1 current, which the bleeds pass on to its loads. The row now runs at every corner and both common modes: @SIGMA16@. 48 samples at ss_cold, 0.35 V give @SIGMA48@ (notes, "Gain plan and headroom").
+     - conversion_gain_mismatch_sigma (16 samples, every corner, both common modes); the 48-sample run in the notes
+   * - M2
+     - serious
+     - The gain ran from -2.51 to +10.05 dB over the corners and the band, 12.6 dB, and the least isolation and P1dB sat at ff_cold.
+     - The LO tanks are tuned near 2.7 GHz at tt, above the band. The MIM-high corners are also the slow ones, whose core converts least, and they land nearer the tank's peak than the fast MIM-low corner, so the LO swing rises where the core's conversion falls (0.17 V at ss_hot, 0.10 V at ff_cold). With less balun gain, a larger RF buffer and a lower middle-node target, the weaker sideband runs from @GAIN_MIN@ to @GAIN_MAX@ dB over the corners, both common modes and the band's ends. p1db takes the LO frequency, and input_p1db_band runs it at 2.410 and 2.4735 GHz. The least isolation sample is @ISO_MIN@ dB.
+     - conversion_gain, conversion_gain_band, conversion_gain_max, conversion_gain_max_band, input_p1db_band, lo_isolation
+   * - M3
+     - serious
+     - The three-point fit printed an extrapolation 16 dB past the sweep as a measured compression point.
+     - The fit reports the sweep's top level as a bound unless the gain at the top level has dropped from its peak and the fitted point lies within 3 dB of the sweep. Every corner now reports the bound, -10 dBm.
+     - tests/test_compression.py (the tt points 4.34, 4.70 and 4.41 dB give a bound); input_p1db, input_p1db_band
+   * - M4
+     - serious
+     - At -15 dBm the lower core devices left triode at three corners (-120.5 mV at ss_cold), because each IF gate swung about 0.175 V against about 0.2 V of overdrive.
+     - The balun's degeneration went from 11 to 47 ohm and its gain from 5.7 to about 3.1, the middle-node target from 35 to 27 mV and the replica current from 0.75 to 0.85 mA, which gives the lower devices more overdrive at the cold corners. The RF buffer takes up the gain. core_triode_m15 is met at every corner and both common modes, least @M15_MIN@ mV.
+     - core_triode_m15, core_triode_cycle, core_triode_mismatch
+   * - M5
+     - moderate
+     - The model referred the core's own noise to the IF input through the chain's gain, about 10 dB high, and printed no split by source.
+     - The model bench prints the floor split into the 50 ohm source, the balun, the core and the transformer with the RF buffer. Only the source and the balun go through the IF path. The core's own noise comes from ``.noise`` at 20 frozen LO phases, and a seeded transient of the core (``make noise-check``) agrees with it within 0.5 dB at tt (notes, "Behavioural model").
+     - output_noise_floor (stretch) with its split, the datasheet's model table
+   * - M6
+     - moderate
+     - The bias block's middle-node loop had no stability row.
+     - bias_loop breaks the loop at the replica's lower gate, a port that the top level joins to VIFB, with every load of VIFB in place, and a copy of the gate taken off by the break. Least phase margin @PM_MIN@ deg.
+     - bias_loop_phase_margin (locked)
+   * - minor
+     - minor
+     - XCT's bottom plate loaded OUTN 7 fF more than OUTP, the LO gates coupled unevenly to the IF and middle nodes (lgp to IFP 1.07 fF against lgn to IFP 0.14 fF), and 551 um2 of the balun's tail diffusion sat on a dummy whose bulk is the tail net.
+     - XCT is two anti-parallel halves, the middle-node tracks are ordered so that exchanging cells A with D and B with C maps the wiring onto itself, and VSS tracks lie between the IF and LO tracks. The nominal LO at RFOUT fell from -54.0 to -69.5 dBm at tt (upconv on the layout change alone, notes). The balun's dummy is left as it is: the 551 um2 is a second copy of the tail net's diffusion written onto the dummy, and the real tail drains already carry the schematic's area.
+     - lo_isolation, upconv's lo_leak_dbm

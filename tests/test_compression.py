@@ -140,18 +140,21 @@ def run_post_p1db(folder, **environment):
         capture_output=True, text=True, timeout=60)
 
 
+def run_post_p1db(folder):
+    result = subprocess.run(
+        [sys.executable, "-m", "aldex.post_p1db"], cwd=ROOT,
+        env={**os.environ, "SIGNOFF_DIR": str(folder)},
+        capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    return dict(line.split(" = ") for line in result.stdout.splitlines())
+
+
 def test_post_p1db(tmp_path):
     for level in LEVELS:
         name = f"p1db_m{-level:.0f}.txt"
         write_sweep_waveform(tmp_path / name, level, compressed_gain(level, 1.5, -13.0), 0.4)
 
-    result = subprocess.run(
-        [sys.executable, "-m", "aldex.post_p1db"], cwd=ROOT,
-        env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
-        capture_output=True, text=True, timeout=60)
-
-    assert result.returncode == 0, result.stderr
-    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    printed = run_post_p1db(tmp_path)
     assert list(printed) == ["ip1db_dbm", "gain_m25_db", "gain_m15_db", "gain_m10_db", "ip1db_bound"]
     assert float(printed["ip1db_dbm"]) == pytest.approx(-13.0, abs=0.01)
     assert float(printed["gain_m15_db"]) == pytest.approx(compressed_gain(-15.0, 1.5, -13.0), abs=0.01)
@@ -162,13 +165,7 @@ def test_post_p1db_bound(tmp_path):
     for level, gain in TYPICAL:
         write_sweep_waveform(tmp_path / f"p1db_m{-level:.0f}.txt", level, gain, 0.4)
 
-    result = subprocess.run(
-        [sys.executable, "-m", "aldex.post_p1db"], cwd=ROOT,
-        env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
-        capture_output=True, text=True, timeout=60)
-
-    assert result.returncode == 0, result.stderr
-    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    printed = run_post_p1db(tmp_path)
     assert float(printed["ip1db_dbm"]) == -10.0
     assert float(printed["gain_m15_db"]) == pytest.approx(4.70, abs=0.01)
     assert printed["ip1db_bound"] == "1"
