@@ -140,11 +140,7 @@ def run_post_p1db(folder, **environment):
         capture_output=True, text=True, timeout=60)
 
 
-def run_post_p1db(folder):
-    result = subprocess.run(
-        [sys.executable, "-m", "aldex.post_p1db"], cwd=ROOT,
-        env={**os.environ, "SIGNOFF_DIR": str(folder)},
-        capture_output=True, text=True, timeout=60)
+def printed_figures(result):
     assert result.returncode == 0, result.stderr
     return dict(line.split(" = ") for line in result.stdout.splitlines())
 
@@ -154,7 +150,7 @@ def test_post_p1db(tmp_path):
         name = f"p1db_m{-level:.0f}.txt"
         write_sweep_waveform(tmp_path / name, level, compressed_gain(level, 1.5, -13.0), 0.4)
 
-    printed = run_post_p1db(tmp_path)
+    printed = printed_figures(run_post_p1db(tmp_path))
     assert list(printed) == ["ip1db_dbm", "gain_m25_db", "gain_m15_db", "gain_m10_db", "ip1db_bound"]
     assert float(printed["ip1db_dbm"]) == pytest.approx(-13.0, abs=0.01)
     assert float(printed["gain_m15_db"]) == pytest.approx(compressed_gain(-15.0, 1.5, -13.0), abs=0.01)
@@ -165,7 +161,7 @@ def test_post_p1db_bound(tmp_path):
     for level, gain in TYPICAL:
         write_sweep_waveform(tmp_path / f"p1db_m{-level:.0f}.txt", level, gain, 0.4)
 
-    printed = run_post_p1db(tmp_path)
+    printed = printed_figures(run_post_p1db(tmp_path))
     assert float(printed["ip1db_dbm"]) == -10.0
     assert float(printed["gain_m15_db"]) == pytest.approx(4.70, abs=0.01)
     assert printed["ip1db_bound"] == "1"
@@ -177,10 +173,7 @@ def test_post_p1db_band_ends(tmp_path, f_lo):
         gain = compressed_gain(level, 1.5, -13.0)
         write_sweep_waveform(tmp_path / f"p1db_m{-level:.0f}.txt", level, gain, 0.4, f_lo)
 
-    result = run_post_p1db(tmp_path, SIGNOFF_F_LO=repr(f_lo))
-
-    assert result.returncode == 0, result.stderr
-    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    printed = printed_figures(run_post_p1db(tmp_path, SIGNOFF_F_LO=repr(f_lo)))
     assert float(printed["ip1db_dbm"]) == pytest.approx(-13.0, abs=0.01)
     assert float(printed["gain_m25_db"]) == pytest.approx(compressed_gain(-25.0, 1.5, -13.0), abs=0.01)
 
@@ -196,10 +189,7 @@ def test_post_p1db_garbled_lo(tmp_path):
 
 
 def test_post_p1db_missing_file(tmp_path):
-    result = subprocess.run(
-        [sys.executable, "-m", "aldex.post_p1db"], cwd=ROOT,
-        env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
-        capture_output=True, text=True, timeout=60)
+    result = run_post_p1db(tmp_path)
 
     assert result.returncode != 0
     assert "p1db_m25.txt: waveform file not found" in result.stderr
