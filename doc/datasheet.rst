@@ -35,8 +35,8 @@ each IF gate swings about 0.09 V against the lower core devices' overdrive of ab
 RF buffer takes up the gain after the core. The core's conversion falls by a factor of about 3 from
 the fast cold corner to the slow hot one, mostly through mobility. The LO and RF buffers take their
 current from a reference that follows the lower devices' overdrive, and the LO tanks are tuned near
-2.7 GHz at tt, above the band, so that the MIM-high corners, which are also the slow ones, sit nearer
-the tanks' peak. The LO swing at the upper gates then runs from about 0.10 V at ff_cold to 0.17 V at
+2.57 GHz at tt, above the band, so that the MIM-high corners, which are also the slow ones, sit nearer
+the tanks' peak. The LO swing at the upper gates then runs from about 0.11 V at ff_cold to 0.17 V at
 ss_hot.
 
 Ports

@@ -150,7 +150,7 @@ The single mixer as first signed off with its core and balun extracted was revie
    * - M2
      - serious
      - The gain ran from -2.51 to +10.05 dB over the corners and the band, 12.6 dB, and the least isolation and P1dB sat at ff_cold.
-     - The LO tanks are tuned near 2.7 GHz at tt, above the band. The MIM-high corners are also the slow ones, whose core converts least, and they land nearer the tank's peak than the fast MIM-low corner, so the LO swing rises where the core's conversion falls (0.17 V at ss_hot, 0.10 V at ff_cold). With less balun gain, a larger RF buffer and a lower middle-node target, the weaker sideband runs from @GAIN_MIN@ to @GAIN_MAX@ dB over the corners, both common modes and the band's ends. p1db takes the LO frequency, and input_p1db_band runs it at 2.410 and 2.4735 GHz. The least isolation sample is @ISO_MIN@ dB.
+     - The LO tanks are tuned near 2.57 GHz at tt, above the band. The MIM-high corners are also the slow ones, whose core converts least, and they land nearer the tank's peak than the fast MIM-low corner, so the LO swing rises where the core's conversion falls (0.17 V at ss_hot, 0.11 V at ff_cold). With less balun gain, a larger RF buffer and a lower middle-node target, the weaker sideband runs from @GAIN_MIN@ to @GAIN_MAX@ dB over the corners, both common modes and the band's ends. p1db takes the LO frequency, and input_p1db_band runs it at 2.410 and 2.4735 GHz. The least isolation sample is @ISO_MIN@ dB.
      - conversion_gain, conversion_gain_band, conversion_gain_max, conversion_gain_max_band, input_p1db_band, lo_isolation
    * - M3
      - serious
@@ -160,7 +160,7 @@ The single mixer as first signed off with its core and balun extracted was revie
    * - M4
      - serious
      - At -15 dBm the lower core devices left triode at three corners (-120.5 mV at ss_cold), because each IF gate swung about 0.175 V against about 0.2 V of overdrive.
-     - The balun's degeneration went from 11 to 47 ohm and its gain from 5.7 to about 3.1, the middle-node target from 35 to 27 mV and the replica current from 0.75 to 0.85 mA, which gives the lower devices more overdrive at the cold corners. The RF buffer takes up the gain. core_triode_m15 is met at every corner and both common modes, least @M15_MIN@ mV.
+     - The balun's degeneration went from 11 to 47 ohm and its gain from 5.7 to about 3.1, the middle-node target now follows temperature (26 to 28 mV at the cold corners, 37 mV at ss_hot, 35 mV at every corner before) and the replica takes 0.85 mA, not 0.75 mA, which gives the lower devices more overdrive at the cold corners. The RF buffer takes up the gain. core_triode_m15 is met at every corner and both common modes, least @M15_MIN@ mV.
      - core_triode_m15, core_triode_cycle, core_triode_mismatch
    * - M5
      - moderate

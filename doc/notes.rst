@@ -174,9 +174,9 @@ The review of the finished single mixer asked for the weaker sideband within -4 
 
 - **Where the spread came from.** At 2.44 GHz the core's conversion over its LO swing (primary over IF gates, per volt of LO) was 1.40 at tt, 2.23 at ss_cold, 0.85 at ss_hot and 2.46 at ff_cold, mobility above all, while the overdrive-tracking reference gave about the same LO tail current at ss_hot and ff_cold (1.89 and 1.86 mA), because its resistor, high at the slow corners, cancels the overdrive it tracks. The RF buffer added 2.7 dB between ss_hot and ff_cold, and the MIM corners 1 to 2 dB at each end of the band (baseline runs at 3845ce3).
 - **Less balun gain alone.** Degeneration of 18 and 41 ohm (strips of 2 and 6 um, 11 ohm before) cut the balun's gain from 5.65 to 4.89 and 3.49 at tt and raised core_triode_m15 at ss_cold from -120.5 to -92.3 and -37.0 mV, but the spread stayed at 10.4 dB and ss_hot fell to -5.5 dB.
-- **LO tanks tuned above the band.** The tank MIM from 22.3 to 21 um took the weaker sideband to -3.8 dB at ss_hot and +3.4 dB at ff_cold, a spread of 7.1 dB at 2.44 GHz, because the MIM-high corners are also the slow ones. At 20 um, with de-Q resistors of 410 ohm (300 ohm before) the LO swing at 2.44 GHz runs from 0.10 V at ff_cold to 0.17 V at ss_hot.
-- **A middle-node target that rises with temperature did not work.** XCA three times XCB's width with XRM at 200 ohm raised the target to 56 mV at tt (46 mV of the pair's VGS difference, where about 26 mV was expected), the overdrive and with it the LO reference fell, and the lower devices left triode over the LO cycle at ss_cold (-24.5 mV) and ff_cold (-9.0 mV). It was dropped.
-- **Lower middle-node target, more replica current.** XRM from 700 to 550 ohm (27 mV) and 17 replica copies (0.85 mA) give the lower devices more overdrive where k is high. With the balun's degeneration at 53 ohm this met core_triode_m15 at every corner (least +27.3 mV at ss_cold) with VIFB at 1.046 V at ss_hot, where the balun's output common mode still followed it within 8 mV (core_op).
+- **LO tanks tuned above the band.** The tank MIM from 22.3 to 21 um took the weaker sideband to -3.8 dB at ss_hot and +3.4 dB at ff_cold, a spread of 7.1 dB at 2.44 GHz, because the MIM-high corners are also the slow ones. The de-Q resistors went from 300 to 410 ohm. 20 um flattened the sign-off corners further (-3.4 to +2.8 dB) but put the MIM-high tank above its peak and cost the crossings more (below), so the tank stays at 21 um, where the LO swing at 2.44 GHz runs from 0.11 V at ff_cold to 0.17 V at ss_hot.
+- **A middle-node target that rises with temperature, first too steep.** XCA three times XCB's width with XRM at 200 ohm raised the target to 56 mV at tt (46 mV of the pair's VGS difference, where about 26 mV was expected), the overdrive and with it the LO reference fell, and the lower devices left triode over the LO cycle at ss_cold (-24.5 mV) and ff_cold (-9.0 mV). XCA at 2.5 times took core_triode_m15 at ss_cold to -6.1 mV. XCA at twice XCB's width with 90 ohm in XRM is kept (below).
+- **Lower middle-node target, more replica current.** XRM from 700 to 550 ohm (27 mV) and 17 replica copies (0.85 mA) give the lower devices more overdrive where k is high. With the balun's degeneration at 53 ohm this met core_triode_m15 at every corner (least +27.3 mV at ss_cold) with VIFB at 1.046 V at ss_hot, where the balun's output common mode still followed it within 8 mV (core_op). That target follows the resistor corner, so with the passives low it fell to 23.5 mV and VIFB rose to 1.089 V at ff, 85 C and 1.71 V, past the balun's common-mode ceiling (its outputs 53 mV short), and the gain fell to -11.4 dB at that crossing (``make crossings``). XCA at twice XCB's width with 90 ohm in XRM makes the target mostly the pair's VGS difference, which follows temperature instead: 26 to 28 mV at the cold corners, 32 mV at tt and 37 mV at ss_hot (scratch operating point). VIFB is then 0.89 to 0.99 V at the sign-off corners and 0.94 V at that crossing.
 - **More RF buffer fingers detuned the primary.** XMAMP from 48 to 60 fingers moved the primary from 2.44 to 2.37 GHz at tt (xfmr), and ss_hot lost 1.7 dB. The tuning MIM went from 19.2 to 18.3 um, then to two halves of 8.5 by 19.2 um with the balanced core layout (2.445 GHz at tt).
 - **The balun's 50 MHz phase error grew with the degeneration.** At 53 ohm it read -4.0 deg at ss_hot (-0.8 deg before), inside the 5 deg limit but with little left. The cross-feedback at 1.5 k (2 k before) recentred it to -3.3 deg. At 1.1 k the drawn balun no longer matched its schematic (its ports shorted to the substrate), so 1.5 k was kept. With the common-gate replica below the worst is about -1.2 deg.
 - **The mismatch spread.** The scratch bench printed each stage's gain under 16 samples at ss_cold, 0.35 V. The balun's stage 1 gain had 3.2 % sigma, because its current (2.9 % sigma, set by the common-gate replica, a single 6.5/0.5 um finger) moves the diode loads' current by more through the fixed bleeds. An eight-finger replica at eight times the current, first drawn with the 1 k taps, lifted IFCM by 0.2 V and stage 1 to about 5 mA a side (notes, "IF balun"); with 125 ohm taps IFCM sits 25 mV above the pins as before and the balun's gain sigma fell to 1.2 %. The RF buffer's replica went to sixteen fingers (1.9 to 1.5 % at ss_cold), the LO buffer's tail mirror to eight reference fingers and then to L = 1 um at twice the width (LO swing sigma 1.35 to 0.9 %), and the middle-node pair to 400/2 um.

@@ -34,8 +34,8 @@ XVI GB VIFB VX VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=40 nf=5 ad=6.96 as=6.96 p
 XVR0 VX VSS VSS sky130_fd_pr__res_high_po_2p85 L=40  $ two 4.7 kOhm strips, 100 uA at tt
 XVR1 VX VSS VSS sky130_fd_pr__res_high_po_2p85 L=40
 XGP2 GB GB VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 m=2 mult=2  $ 80/2 units; a lower VSG leaves XVI in saturation at ss_hot
-XP1 ILO GB VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 m=8 mult=8  $ 0.59 mA at tt into the LO buffer's eight-finger reference; the LO swing follows it 1:1
-XP2 IRF GB VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 m=16 mult=16  $ 1.2 mA at tt into the RF buffer's sixteen-finger replica
+XP1 ILO GB VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 m=8 mult=8  $ 0.54 mA at tt into the LO buffer's eight-finger reference; the LO swing follows it 1:1
+XP2 IRF GB VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 m=16 mult=16  $ 1.1 mA at tt into the RF buffer's sixteen-finger replica
 
 * REPLICA STACK AT 50 UA A FINGER
 * XRU sets VLOB and XRL sets VIFB, each from many core fingers. An offset of
@@ -45,15 +45,16 @@ XRU VLOB VLOB RM VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=
 XRL RM VIFR VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=16 mult=16  $ XRU's 0.85 mA and XCA's 50 uA
 
 * MIDDLE-NODE LOOP
-* XCA is a common-gate stage from RM to VIFB, so RM settles where XCA's VGS
-* equals XCB's, at the 27 mV across XRM. VIFB moves six times as far as RM,
-* so the pair is large and matched, and XP4 and XP5 match.
-XCA VIFB CG RM VSS sky130_fd_pr__nfet_01v8 L=2 W=400 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
+* XCA is a common-gate stage from RM to VIFB at twice XCB's width, so RM settles
+* where XCA's VGS equals XCB's: their difference, which grows with temperature,
+* above the 4 mV across XRM. The target is 32 mV at tt, 26 to 28 mV at the cold
+* corners, where the lower devices need overdrive for the trough of a -15 dBm IF,
+* and 37 mV at ss_hot, where VIFB must stay under the balun's common-mode ceiling.
+* VIFB moves six times as far as RM, so the pair is large and matched, and XP4
+* and XP5 match.
+XCA VIFB CG RM VSS sky130_fd_pr__nfet_01v8 L=2 W=800 nf=80 ad=116 as=118.9 pd=823.2 ps=843.78
 XCB CG CG VM VSS sky130_fd_pr__nfet_01v8 L=2 W=400 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
-XRM0 VM VMH VSS sky130_fd_pr__res_high_po_2p85 L=3.6  $ four 550 ohm strips, two in series twice; 27 mV at 50 uA, low for overdrive at the cold corners
-XRM1 VMH VSS VSS sky130_fd_pr__res_high_po_2p85 L=3.6
-XRM2 VM VMH VSS sky130_fd_pr__res_high_po_2p85 L=3.6
-XRM3 VMH VSS VSS sky130_fd_pr__res_high_po_2p85 L=3.6
+XRM0 VM VSS VSS sky130_fd_pr__res_high_po_5p73 L=0.5  $ 90 ohm, mostly contact head
 
 * POWER-DOWN CLAMPS
 XNF VIFB PDH VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

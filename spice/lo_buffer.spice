@@ -5,8 +5,8 @@
 * at tt. Retune it with nf and W of XMTAIL together (5 um a finger). The pair is long and
 * wide, four times the area of 2.5/0.5 um fingers at the same overdrive, because its offset
 * sets the LO swing and with it the conversion gain.
-XMREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ eight tail fingers at 74 uA each, 0.59 mA at tt
-XMTAIL TAIL IREF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=130 nf=26 ad=18.85 as=20.3 pd=140.14 ps=150.8  $ 26 fingers, 1.8 mA at tt; 0.10 to 0.17 V peak at the upper gates over the corners
+XMREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ eight tail fingers at 68 uA each, 0.54 mA at tt
+XMTAIL TAIL IREF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=130 nf=26 ad=18.85 as=20.3 pd=140.14 ps=150.8  $ 26 fingers, 1.7 mA at tt; 0.11 to 0.17 V peak at the upper gates over the corners
 
 * GATE BIAS REPLICA
 XMSINK PMIRROR IREF VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 50 uA into the pfet mirror
@@ -27,13 +27,13 @@ XM1 OUTP GATEP TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=7.25 
 XM2 OUTN GATEN TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * TANK
-* The tank is tuned near 2.7 GHz at tt, above the band. The MIM-high corners are also the slow
+* The tank is tuned near 2.57 GHz at tt, above the band. The MIM-high corners are also the slow
 * ones, whose core converts least, and they land nearer the peak than the fast MIM-low corner, so
 * the LO swing at 2.44 GHz rises where the core's conversion falls.
 * The de-Q resistors go from each drain to VDD, not across the tank, so that they also damp the
 * common-mode resonance of the spirals and the drain capacitance near 15 GHz. Placed across the
 * tank they leave a 0.12 V ring at the sixth LO harmonic on the core's upper gates.
-XCTANK OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=20 L=20  $ 0.8 pF across
+XCTANK OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=21 L=21  $ 0.88 pF across
 XRDEQP OUTP VDD VSS sky130_fd_pr__res_high_po_5p73 L=6  $ 410 ohm, loaded Q near 5
 XRDEQN OUTN VDD VSS sky130_fd_pr__res_high_po_5p73 L=6
 .ends lo_buffer
