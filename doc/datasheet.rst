@@ -505,8 +505,8 @@ pole lies near 15 GHz and a spiral has little to resonate. ``make midnode`` runs
 bench with a 42 nH, Q 8 spiral (80.5 ohm) between the middle nodes of cells A and C and another
 between B and D, each pair with the same IF gate and opposite LO gates, so that no DC or IF current
 flows in the spirals. Each route to the spiral is estimated at 4 ohm and 20 fF. The figures below
-are from ``make midnode`` on commit 33d249f (2026-12-21), whose circuit is that of this datasheet:
-weaker-sideband gain, core and balun extracted, LO at 2.44 GHz, -25 dBm IF.
+are from the commands of ``make midnode`` run on commit 390ec3a (2026-12-21), whose circuit is that of
+this datasheet: weaker-sideband gain, core and balun extracted, LO at 2.44 GHz, -25 dBm IF.
 
 .. list-table::
    :header-rows: 1
@@ -518,50 +518,50 @@ weaker-sideband gain, core and balun extracted, LO at 2.44 GHz, -25 dBm IF.
      - Difference (dB)
    * - tt
      - 0.25 V
-     - 4.33
-     - 4.29
-     - -0.05
+     - 0.42
+     - 0.30
+     - -0.11
    * - tt
      - 0.35 V
-     - 4.45
+     - 0.52
+     - 0.41
+     - -0.11
+   * - ss_hot
+     - 0.25 V
+     - -3.02
+     - -3.04
+     - -0.02
+   * - ss_hot
+     - 0.35 V
+     - -2.90
+     - -2.92
+     - -0.02
+   * - ff_cold
+     - 0.25 V
+     - 4.31
+     - 4.20
+     - -0.10
+   * - ff_cold
+     - 0.35 V
      - 4.40
-     - -0.06
-   * - ss_hot
-     - 0.25 V
-     - -1.46
-     - -1.30
-     - +0.16
-   * - ss_hot
-     - 0.35 V
-     - -1.35
-     - -1.18
-     - +0.17
-   * - ff_cold
-     - 0.25 V
-     - 9.19
-     - 9.07
-     - -0.12
-   * - ff_cold
-     - 0.35 V
-     - 9.29
-     - 9.17
-     - -0.12
+     - 4.30
+     - -0.10
 
-At tt, 0.25 V, spirals of 29.4, 42, 58.8 and 84 nH gave -0.26, -0.05, +0.02 and +0.04 dB against
-none. The spirals add 0.17 dB at ss_hot, the corner of least gain, and cost 0.05 to 0.12 dB at tt
-and ff_cold. We leave them out: 0.17 dB does not pay for two 42 nH spirals routed out of the drawn
-core, and spirals that large sit near their own self-resonance, which the lumped model leaves out.
+At tt, 0.25 V, spirals of 29.4, 42, 58.8 and 84 nH gave -0.28, -0.11, -0.05 and -0.02 dB against
+none. The spirals cost gain at every corner run, so we leave them out. Spirals that large would
+also sit near their own self-resonance, which the lumped model leaves out.
 
 Matching
 --------
 
 ``make touchstone`` writes the IF input (IFP and IFN, a two-port) and the RF output (a one-port,
 the LO and IF sources at rest) at every sign-off corner and both common modes as Touchstone files
-under ``build/touchstone``, from ngspice's ``.sp`` analysis and scikit-rf. In ``make touchstone`` on
-commit e313288 (2026-12-21), whose circuit is that of this datasheet (core and balun extracted), the
-IF input return loss was at least 17.4 dB from 100 kHz to 50 MHz (ff at -40 C,
-0.25 V, IFN at 50 MHz), and the RF output's S22 at most -14.3 dB from 2.400 to 2.4835 GHz (ss at
-85 C, at 2.4835 GHz). No limit of the specification applies to S22.
+under ``build/touchstone``, from ngspice's ``.sp`` analysis and scikit-rf. From its commands run on
+commit 390ec3a (2026-12-21), whose circuit is that of this datasheet (core and balun extracted), the
+IF input return loss was at least 17.6 dB from 100 kHz to 50 MHz (ff at -40 C, 0.25 V, IFP at
+50 MHz), and the RF output's S22 at most -10.8 dB from 2.400 to 2.4835 GHz (ss at 85 C, 0.35 V, at
+2.4835 GHz). The RF buffer's 390 ohm load, raised from 270 ohm for gain at the slow hot corner,
+moved S22 from -14.3 dB. No limit of the specification applies to S22.
 
 Layout
 ------
