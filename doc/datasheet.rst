@@ -54,7 +54,8 @@ Ports
    * - IFP, IFN
      - input
      - baseband, 50 ohm each, DC-coupled, common mode 0.25 to 0.35 V. For single-ended drive IFN
-       is terminated with 50 ohm at the common mode. Each pin draws 1.2 to 1.5 mA from its source
+       is terminated with 50 ohm at the common mode. Each pin draws 0.5 to 2.0 mA from its source,
+       the more the higher its common mode
    * - LOP, LON
      - input
      - LO, 2.400 to 2.4835 GHz, 0 dBm from 100 ohm differential, AC-coupled on chip

@@ -145,12 +145,12 @@ The single mixer as first signed off with its core and balun extracted was revie
    * - M1
      - serious
      - The gain-sigma row ran at ss_hot only, where the spread is least (0.456 dB at ss_cold against 0.304 dB at ss_hot, 16 samples), and the RF buffer's bias replica was one 5/0.15 um finger.
-     - The RF buffer's replica is sixteen amplifier fingers at the amplifier's density, the LO buffer's tail reference eight fingers at L = 1 um, the balun's common-gate replica eight fingers (its taps at 125 ohm, so that IFCM still sits 25 mV above the pins), and the bias block's middle-node pair four times larger. A scratch split traced the largest share to the balun's stage 1 current, which the bleeds pass on to its loads. The row now runs at every corner and both common modes: @SIGMA16@. 48 samples at ss_cold, 0.35 V give @SIGMA48@ (notes, "Gain plan and headroom").
+     - The RF buffer's replica is sixteen amplifier fingers at the amplifier's density, the LO buffer's tail reference eight fingers at L = 1 um, the balun's common-gate replica eight fingers (its taps at 125 ohm, so that IFCM still sits 25 mV above the pins), and the bias block's middle-node pair four times larger. A scratch split traced the largest share to the balun's stage 1 current, which the bleeds pass on to its loads. The row now runs at every corner and both common modes: 0.18 to 0.23 dB over the corners and common modes, most at ss_cold, 0.35 V. 48 samples at ss_cold, 0.35 V give 0.273 dB (notes, "Gain plan and headroom").
      - conversion_gain_mismatch_sigma (16 samples, every corner, both common modes); the 48-sample run in the notes
    * - M2
      - serious
      - The gain ran from -2.51 to +10.05 dB over the corners and the band, 12.6 dB, and the least isolation and P1dB sat at ff_cold.
-     - The LO tanks are tuned near 2.57 GHz at tt, above the band. The MIM-high corners are also the slow ones, whose core converts least, and they land nearer the tank's peak than the fast MIM-low corner, so the LO swing rises where the core's conversion falls (0.17 V at ss_hot, 0.11 V at ff_cold). With less balun gain, a larger RF buffer and a lower middle-node target, the weaker sideband runs from @GAIN_MIN@ to @GAIN_MAX@ dB over the corners, both common modes and the band's ends. p1db takes the LO frequency, and input_p1db_band runs it at 2.410 and 2.4735 GHz. The least isolation sample is @ISO_MIN@ dB.
+     - The LO tanks are tuned near 2.57 GHz at tt, above the band. The MIM-high corners are also the slow ones, whose core converts least, and they land nearer the tank's peak than the fast MIM-low corner, so the LO swing rises where the core's conversion falls (0.17 V at ss_hot, 0.11 V at ff_cold). With less balun gain, a larger RF buffer and a lower middle-node target, the weaker sideband runs from -3.68 to +5.39 dB over the corners, both common modes and the band's ends. p1db takes the LO frequency, and input_p1db_band runs it at 2.410 and 2.4735 GHz. The least isolation sample is 27.9 (ff_cold, 0.35 V, sample 16), above the specification's 25 dB but short of the 35 dB the review aimed at, because the RF buffer now amplifies the core's own LO imbalance by 3.4 dB more dB.
      - conversion_gain, conversion_gain_band, conversion_gain_max, conversion_gain_max_band, input_p1db_band, lo_isolation
    * - M3
      - serious
@@ -160,7 +160,7 @@ The single mixer as first signed off with its core and balun extracted was revie
    * - M4
      - serious
      - At -15 dBm the lower core devices left triode at three corners (-120.5 mV at ss_cold), because each IF gate swung about 0.175 V against about 0.2 V of overdrive.
-     - The balun's degeneration went from 11 to 47 ohm and its gain from 5.7 to about 3.1, the middle-node target now follows temperature (26 to 28 mV at the cold corners, 37 mV at ss_hot, 35 mV at every corner before) and the replica takes 0.85 mA, not 0.75 mA, which gives the lower devices more overdrive at the cold corners. The RF buffer takes up the gain. core_triode_m15 is met at every corner and both common modes, least @M15_MIN@ mV.
+     - The balun's degeneration went from 11 to 47 ohm and its gain from 5.7 to about 3.1, the middle-node target now follows temperature (26 to 28 mV at the cold corners, 37 mV at ss_hot, 35 mV at every corner before) and the replica takes 0.85 mA, not 0.75 mA, which gives the lower devices more overdrive at the cold corners. The RF buffer takes up the gain. core_triode_m15 is met at every corner and both common modes, least 34.5 mV.
      - core_triode_m15, core_triode_cycle, core_triode_mismatch
    * - M5
      - moderate
@@ -170,7 +170,7 @@ The single mixer as first signed off with its core and balun extracted was revie
    * - M6
      - moderate
      - The bias block's middle-node loop had no stability row.
-     - bias_loop breaks the loop at the replica's lower gate, a port that the top level joins to VIFB, with every load of VIFB in place, and a copy of the gate taken off by the break. Least phase margin @PM_MIN@ deg.
+     - bias_loop breaks the loop at the replica's lower gate, a port that the top level joins to VIFB, with every load of VIFB in place, and a copy of the gate taken off by the break. Least phase margin 71.8 (ss_cold) deg.
      - bias_loop_phase_margin (locked)
    * - minor
      - minor

@@ -180,11 +180,12 @@ The review of the finished single mixer asked for the weaker sideband within -4 
 - **More RF buffer fingers detuned the primary.** XMAMP from 48 to 60 fingers moved the primary from 2.44 to 2.37 GHz at tt (xfmr), and ss_hot lost 1.7 dB. The tuning MIM went from 19.2 to 18.3 um, then to two halves of 8.5 by 19.2 um with the balanced core layout (2.445 GHz at tt).
 - **The balun's 50 MHz phase error grew with the degeneration.** At 53 ohm it read -4.0 deg at ss_hot (-0.8 deg before), inside the 5 deg limit but with little left. The cross-feedback at 1.5 k (2 k before) recentred it to -3.3 deg. At 1.1 k the drawn balun no longer matched its schematic (its ports shorted to the substrate), so 1.5 k was kept. With the common-gate replica below the worst is about -1.2 deg.
 - **The mismatch spread.** The scratch bench printed each stage's gain under 16 samples at ss_cold, 0.35 V. The balun's stage 1 gain had 3.2 % sigma, because its current (2.9 % sigma, set by the common-gate replica, a single 6.5/0.5 um finger) moves the diode loads' current by more through the fixed bleeds. An eight-finger replica at eight times the current, first drawn with the 1 k taps, lifted IFCM by 0.2 V and stage 1 to about 5 mA a side (notes, "IF balun"); with 125 ohm taps IFCM sits 25 mV above the pins as before and the balun's gain sigma fell to 1.2 %. The RF buffer's replica went to sixteen fingers (1.9 to 1.5 % at ss_cold), the LO buffer's tail mirror to eight reference fingers and then to L = 1 um at twice the width (LO swing sigma 1.35 to 0.9 %), and the middle-node pair to 400/2 um.
-- **48 samples at ss_cold.** @MM48@
+- **48 samples at ss_cold.** ``signoff sim signoff/aldex.toml lo_leak --corner ss_cold --at if_cm=0.35 --samples 48`` on commit b4376b7 (2026-12-21) gives a gain sigma of 0.273 dB, against 0.233 dB from the row's first 16 samples in the clean-clone CI run of 390ec3a, so the 16-sample figure is a low draw by about 0.04 dB. The least isolation of the 48 is 31.3 dB and the least triode margin over the IF period 83.7 mV. The same run on the circuit of 99a2b79 (tank at 20 um, the middle-node target from XRM alone) gave 0.295 dB.
+- **Pin current.** With 125 ohm taps the replica's 400 uA enters the pins, and each pin draws 0.5 to 2.0 mA of DC current from its source, more at 0.35 V (scratch operating points at every corner and both common modes on b4376b7), where it drew 1.2 to 1.5 mA before.
 - **The RF buffer replica fault lost its catch.** The replica drawn with fingers twice as wide halves the RF buffer's current. With the new gain plan it takes the model's IIP3 at ss_cold, 0.35 V from -2.36 to -4.24 dBm and the gain from 0.22 to -5.12 dB (model bench, commit f6ade16), so the model's IIP3 row no longer catches it. The balun's and the core's expansion set the IIP3 now. Other slips tried in the bias block and the buffers (the RF mirror at one copy in sixteen, a replica stack of 27 copies, the middle-node strips in another order, the overdrive reference at half its resistance, the LO tank tuned to the band, the old LO tail) kept the IIP3 above -7.6 dBm at ss_cold and ff_cold, or stopped the model's staircase from settling. The fault is now aimed at conversion_gain, which it fails at ss_hot (-10.0 dB).
-- **Power.** The larger RF buffer and the replicas raise the supply power at tt from 28.5 to @POWER_TT@ mW, inside the specification's 40 mW. ff_cold, where no limit applies, reaches about 41.4 mW.
+- **Power.** The larger RF buffer and the replicas raise the supply power at tt from 28.5 to 35.3 mW, inside the specification's 40 mW. ff_cold, where no limit applies, reaches about 41.4 mW.
 
-The output noise floor (stretch, -150 dBm/Hz) was not given separate attempts. The flatter gain plan is the one change made for it: @NOISE@
+The output noise floor (stretch, -150 dBm/Hz) was not given separate attempts. The flatter gain plan is the one change made for it: the floor from the model is -144.6 dBm/Hz at ff_cold, 0.35 V, -146.7 at tt, -148.6 at ss_cold and -148.1 at ss_hot (clean-clone CI run of 390ec3a). The core's own noise dominates (-146.5 dBm/Hz at ff_cold, -148.3 of it already at RF, from the 650 ohm de-Q resistor and the channels), and the RF buffer now carries the gain that the balun gave up for headroom at -15 dBm, so the floor at tt rose from -148.9 dBm/Hz. Meeting -150 would need that gain back before the core, which the core's triode margin at -15 dBm does not allow, so the row stays a listed stretch row.
 
 Crossings
 ---------
