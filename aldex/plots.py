@@ -284,9 +284,10 @@ def plot_compression(run, out, blocks, run_name):
     axes.plot(iip3, iip3 + fund_offset, marker="*", markersize=10, color="black", linestyle="none",
               label=f"IIP3 {iip3:.1f} dBm (limit {iip3_limit:g} dBm)")
     bound = "at least " if measured["ip1db_bound"] else ""
+    source = "top of the sweep" if measured["ip1db_bound"] else "fit"
     axes.plot(list(levels.values()), [level + measured[name] for name, level in levels.items()],
               marker="D", color="tab:green", linestyle="none",
-              label=f"transistors, one tone, IP1dB {bound}{measured['ip1db_dbm']:.1f} dBm (fit)")
+              label=f"transistors, one tone, IP1dB {bound}{measured['ip1db_dbm']:.1f} dBm ({source})")
 
     axes.set_ylim(bottom=max(np.nanmin(im3), np.nanmin(fund) - 80) - 5)
     axes.set_xlabel("Input power per tone (dBm)")

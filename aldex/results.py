@@ -166,20 +166,26 @@ def model_table(run_folder):
         if missing:
             raise SystemExit(f"{run_folder}/spec/model/{name}/command.log: no {', '.join(missing)}")
     for name, figures in runs.items():
-        if figures.get("model_p1db_bound"):
-            raise SystemExit(f"model run {name}: the P1dB lies beyond the fitted range")
+        if "model_p1db_bound" not in figures:
+            raise SystemExit(f"{run_folder}/spec/model/{name}/command.log: no model_p1db_bound")
+
+    # A P1dB beyond the range that the fits cover is the top of that range, a bound
+    def cell(figures, figure):
+        bound = figure == "model_p1db_dbm" and figures["model_p1db_bound"]
+        return f"at least {figures[figure]:.2f}" if bound else f"{figures[figure]:.2f}"
+
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Run"]
     lines += [f"     - {label}" for _, label, _ in MODEL_FIGURES]
     for name, figures in runs.items():
         lines.append(f"   * - {name.replace('_if_cm_', ', ')} V")
-        lines += [f"     - {figures[figure]:.2f}" for figure, _, _ in MODEL_FIGURES]
+        lines += [f"     - {cell(figures, figure)}" for figure, _, _ in MODEL_FIGURES]
     lines.append("   * - Worst")
     for figure, _, sense in MODEL_FIGURES:
         if sense == "magnitude":
             where, _ = model.worst({name: abs(figures[figure]) for name, figures in runs.items()}, "max")
         else:
             where, _ = model.worst({name: figures[figure] for name, figures in runs.items()}, sense)
-        lines.append(f"     - {runs[where][figure]:.2f} ({where.replace('_if_cm_', ', ')} V)")
+        lines.append(f"     - {cell(runs[where], figure)} ({where.replace('_if_cm_', ', ')} V)")
     return "\n".join(lines)
 
 

@@ -100,7 +100,7 @@ The table is written by ``make results`` from this run:
 
 .. run:begin
 
-From ``signoff run signoff/aldex.toml`` (signoff 1.6c, 2026-12-21 05:04 UTC) in a checkout of commit e163c3f, verdict OPEN; signoff labels the rows schematic.
+From ``signoff run signoff/aldex.toml`` (signoff 1.6c, 2026-12-21 10:20 UTC) in a checkout of commit 2cc401a, verdict PASS; signoff labels the rows schematic.
 
 .. run:end
 
@@ -122,187 +122,211 @@ because the bias block and the two buffers are schematics.
      - From
    * - Whole circuit up-converts, typical, input common mode 0.30 V (transistors)
      - at least -6 dB
-     - 4.3832 dB
+     - 0.4685 dB
      - tt
      - met on the schematic
      - transistors, aldex_core, if_balun extracted, other blocks schematic
    * - Conversion gain, weaker sideband, 10 MHz IF at -25 dBm, LO 2.44 GHz at 0 dBm (transistors)
      - at least -6 dB
-     - -1.4631 dB
+     - -3.025 dB
      - ss_hot if_cm=0.25
      - met on the schematic
      - transistors, aldex_core, if_balun extracted, other blocks schematic
    * - Input 1 dB compression point from a three-point sweep (transistors)
      - at least -15 dBm
-     - -13.604 dBm
-     - ff_cold if_cm=0.35
+     - -10 dBm
+     - tt if_cm=0.25
      - met on the schematic
      - transistors, aldex_core, if_balun extracted, other blocks schematic
    * - LO-to-RF isolation under fixed-seed mismatch, before any trim (transistors)
      - at least 25 dB
-     - 31.395 dB
-     - ff_cold if_cm=0.35 sample 9
+     - 27.921 dB
+     - ff_cold if_cm=0.35 sample 16
      - met on the schematic
      - transistors, aldex_core, if_balun extracted, other blocks schematic
    * - Balun output amplitude imbalance at 10 MHz, single-ended drive (transistors)
      - at least -1, at most 1 dB
-     - 0.011048 dB
-     - ss_hot if_cm=0.35
+     - 0.015953 dB
+     - ss_cold if_cm=0.35
      - met on the schematic
      - transistors, aldex_core, if_balun extracted, other blocks schematic
    * - Balun output amplitude imbalance at 50 MHz, single-ended drive (transistors)
      - at least -1, at most 1 dB
-     - 0.05079 dB
-     - ss_cold if_cm=0.25
+     - -0.12255 dB
+     - ss_hot if_cm=0.35
      - met on the schematic
      - transistors, aldex_core, if_balun extracted, other blocks schematic
    * - Balun output phase error from 180 degrees at 10 MHz, single-ended drive (transistors)
      - at least -5, at most 5 deg
-     - 0.027995 deg
-     - tt if_cm=0.25
+     - -0.33166 deg
+     - ss_hot if_cm=0.35
      - met on the schematic
      - transistors, aldex_core, if_balun extracted, other blocks schematic
    * - Balun output phase error from 180 degrees at 50 MHz, single-ended drive (transistors)
      - at least -5, at most 5 deg
-     - -0.79103 deg
+     - -1.0631 deg
      - ss_cold if_cm=0.35
      - met on the schematic
      - transistors, aldex_core, if_balun extracted, other blocks schematic
    * - IF input return loss, worst input and frequency from 1 kHz to 50 MHz (transistors)
      - at least 10 dB
-     - 17.52 dB
+     - 17.6 dB
      - ff_cold if_cm=0.25
      - met on the schematic
      - transistors, aldex_core, if_balun extracted, other blocks schematic
    * - Supply power, typical, LO and IF applied (transistors)
      - at most 40 mW
-     - 28.547 mW
+     - 35.288 mW
      - tt
      - met on the schematic
      - transistors, aldex_core, if_balun extracted, other blocks schematic
    * - Upper minus lower sideband gain (transistors)
      - at least -0.5, at most 0.5 dB
-     - 0.313 dB
+     - 0.2566 dB
      - ff_cold if_cm=0.25
      - met on the schematic (stretch)
      - transistors, aldex_core, if_balun extracted, other blocks schematic
    * - Cross-feedback loop, differential (positive) injection: dB below unity of the largest loop gain over frequency (transistors)
      - at least 6 dB
-     - 15.245 dB
+     - 16.873 dB
      - ff_cold if_cm=0.35
      - met on the schematic
      - transistors, aldex_core, if_balun extracted, other blocks schematic
    * - Cross-feedback loop, common-mode (negative) injection: dB below unity of the largest loop gain over frequency (transistors)
      - at least 6 dB
-     - 34.248 dB
-     - tt if_cm=0.35
+     - 31.729 dB
+     - ss_hot if_cm=0.35
      - met on the schematic
      - transistors, aldex_core, if_balun extracted, other blocks schematic
    * - RF buffer stability factor K with its matching in place, least from 1 MHz to 10 GHz (transistors)
      - at least 1 
-     - 2.2241 
+     - 1.5335 
      - ff_cold
      - met on the schematic
      - schematic
    * - Input third-order intercept point (model)
      - at least -8 dBm
-     - -5.7044 dBm
+     - -2.221 dBm
      - ss_cold if_cm=0.35
      - met on the schematic
      - model, from block runs with aldex_core, if_balun extracted
    * - Model conversion gain minus transistor conversion gain, same corner (model against transistors)
      - at least -1, at most 1 dB
-     - 0.16834 dB
-     - ff_cold if_cm=0.35
+     - 0.18328 dB
+     - ss_cold if_cm=0.35
      - met on the schematic
      - model, from block runs with aldex_core, if_balun extracted
    * - RF output noise floor, estimated from .noise at the bias point (model)
      - at most -150 dBm/Hz
-     - -140.97 dBm/Hz
+     - -144.6 dBm/Hz
      - ff_cold if_cm=0.35
      - missed on the schematic (stretch)
      - model, from block runs with aldex_core, if_balun extracted
    * - Balun common-mode feedback loop, broken at its sense input: phase margin at unity loop gain (transistors)
      - at least 45 deg
-     - 59.227 deg
+     - 58.066 deg
      - ss_cold if_cm=0.25
+     - met on the schematic
+     - transistors, aldex_core, if_balun extracted, other blocks schematic
+   * - Bias block's middle-node loop, broken inside the loop: phase margin at unity loop gain (transistors)
+     - at least 45 deg
+     - 71.791 deg
+     - ss_cold
      - met on the schematic
      - transistors, aldex_core, if_balun extracted, other blocks schematic
    * - Core lower devices, VDSAT minus VDS at the bias point, least of the four (transistors)
      - at least 50 mV
-     - 131.91 mV
-     - ss_cold if_cm=0.25
+     - 187.35 mV
+     - ff_cold if_cm=0.25
      - met on the schematic
      - transistors, aldex_core, if_balun extracted, other blocks schematic
    * - Core upper devices, VDS minus VDSAT at the bias point, least of the four (transistors)
      - at least 50 mV
-     - 1555.8 mV
+     - 1554.2 mV
      - ss_hot if_cm=0.25
      - met on the schematic
      - transistors, aldex_core, if_balun extracted, other blocks schematic
    * - Core lower devices stay in triode over the whole LO cycle, LO and -25 dBm IF applied: least VDSAT minus VDS (transistors)
      - at least 0 mV
-     - 20.956 mV
+     - 91.178 mV
      - ss_cold if_cm=0.35
      - met on the schematic
      - transistors, aldex_core, if_balun extracted, other blocks schematic
    * - Core upper devices stay in saturation over the LO cycle: least VDS minus VDSAT (transistors)
      - at least 50 mV
-     - 1448.6 mV
-     - ss_hot if_cm=0.25
+     - 1392 mV
+     - ss_hot if_cm=0.35
      - met on the schematic
      - transistors, aldex_core, if_balun extracted, other blocks schematic
    * - LO swing at the core's upper gates, 2.44 GHz peak per side; above 0.2 V the lower devices leave triode at the cold corners (transistors)
      - at least 0.08, at most 0.2 V
-     - 0.0934 V
-     - ss_cold if_cm=0.25
+     - 0.1658 V
+     - ss_hot if_cm=0.25
      - met on the schematic
      - transistors, aldex_core, if_balun extracted, other blocks schematic
    * - Weaker-sideband gain in the first IF period against the measured one, so the measurement window is settled (transistors)
      - at most 0.1 dB
-     - 0.0141 dB
-     - ff_cold if_cm=0.25
+     - 0.0069 dB
+     - ss_cold if_cm=0.25
      - met on the schematic
      - transistors, aldex_core, if_balun extracted, other blocks schematic
    * - Conversion gain, weaker sideband, LO at 2.410 and 2.4735 GHz with the 10 MHz IF (transistors)
      - at least -6 dB
-     - -2.5066 dB
+     - -3.6766 dB
      - ss_hot f_lo=2473500000.0 if_cm=0.25
+     - met on the schematic
+     - transistors, aldex_core, if_balun extracted, other blocks schematic
+   * - Input 1 dB compression point, LO at 2.410 and 2.4735 GHz, from a three-point sweep (transistors)
+     - at least -15 dBm
+     - -10 dBm
+     - tt f_lo=2410000000.0 if_cm=0.35
+     - met on the schematic
+     - transistors, aldex_core, if_balun extracted, other blocks schematic
+   * - Conversion gain, weaker sideband, at most +6 dB, LO 2.44 GHz (transistors)
+     - at most 6 dB
+     - 4.4034 dB
+     - ff_cold if_cm=0.35
+     - met on the schematic
+     - transistors, aldex_core, if_balun extracted, other blocks schematic
+   * - Conversion gain, weaker sideband, at most +6 dB, LO at 2.410 and 2.4735 GHz (transistors)
+     - at most 6 dB
+     - 5.3881 dB
+     - ff_cold f_lo=2473500000.0 if_cm=0.35
      - met on the schematic
      - transistors, aldex_core, if_balun extracted, other blocks schematic
    * - LO +/- 2 IF spur below the weaker sideband, -25 dBm IF (transistors)
      - at least 35 dB
-     - 45.499 dB
+     - 52.088 dB
      - ss_cold if_cm=0.35
      - met on the schematic
      - transistors, aldex_core, if_balun extracted, other blocks schematic
    * - Conversion gain under fixed-seed mismatch, every sample, from the isolation bench's run with the IF applied (transistors)
      - at least -6 dB
-     - -2.1663 dB
-     - ss_hot if_cm=0.25 sample 10
+     - -3.3154 dB
+     - ss_hot if_cm=0.25 sample 14
      - met on the schematic
      - transistors, aldex_core, if_balun extracted, other blocks schematic
    * - Sigma of the conversion gain from mismatch, 16 fixed-seed samples (transistors)
      - at most 0.3 dB
-     - 0.30436 dB
-     - ss_hot if_cm=0.35, sigma of 16 samples
-     - missed on the schematic
+     - 0.23273 dB
+     - ss_cold if_cm=0.35, sigma of 16 samples
+     - met on the schematic
      - transistors, aldex_core, if_balun extracted, other blocks schematic
    * - Core lower devices stay in triode over one IF period under fixed-seed mismatch, every sample (transistors)
      - at least 0 mV
-     - 12.146 mV
-     - ss_cold if_cm=0.35 sample 8
+     - 85.681 mV
+     - ss_cold if_cm=0.35 sample 3
      - met on the schematic
      - transistors, aldex_core, if_balun extracted, other blocks schematic
    * - Core lower devices, least VDSAT minus VDS over one IF period at -15 dBm (transistors)
      - at least 0 mV
-     - -120.54 mV
+     - 34.452 mV
      - ss_cold if_cm=0.35
-     - missed on the schematic
+     - met on the schematic
      - transistors, aldex_core, if_balun extracted, other blocks schematic
    * - Balun stage 1, least drain current of either side over one IF period at -15 dBm (transistors)
      - at least 0.1 mA
-     - 1.1576 mA
+     - 1.248 mA
      - ss_cold if_cm=0.35
      - met on the schematic
      - transistors, aldex_core, if_balun extracted, other blocks schematic
@@ -320,31 +344,31 @@ because the bias block and the two buffers are schematics.
      - transistors, aldex_core extracted, other blocks schematic
    * - Transformer primary resonance with its tuning MIM, core and RF buffer in place (transistors)
      - at least 2.4, at most 2.4835 GHz
-     - 2.4521 GHz
+     - 2.4486 GHz
      - tt
      - met on the schematic
      - transistors, aldex_core extracted, other blocks schematic
    * - Transformer primary resonance at every corner: the MIM corners (+/-11.5 %) and no more (transistors)
      - at least 2.28, at most 2.6 GHz
-     - 2.5467 GHz
-     - ff_cold
+     - 2.3629 GHz
+     - ss_hot
      - met on the schematic
      - transistors, aldex_core extracted, other blocks schematic
    * - Primary impedance at 2.44 GHz below its peak, de-Qed tank (transistors)
      - at most 1.5 dB
-     - 0.72133 dB
-     - ff_cold
+     - 0.56043 dB
+     - ss_hot
      - met on the schematic
      - transistors, aldex_core extracted, other blocks schematic
    * - Supply current with PD high, IF and LO applied (transistors)
      - at most 10 uA
-     - 0.18719 uA
+     - 0.19504 uA
      - ss_hot
      - met on the schematic
      - transistors, aldex_core, if_balun extracted, other blocks schematic
    * - From PD falling to the conversion gain within 1 dB of its final value (transistors)
      - at most 1000 ns
-     - 408.2 ns
+     - 440.98 ns
      - ss_cold
      - met on the schematic
      - transistors, aldex_core, if_balun extracted, other blocks schematic
@@ -393,7 +417,7 @@ of the core under its LO (``make noise-check``, in the notes) checks the frozen-
 50 ohm load is noiseless, and the bench checks that the kit's poly resistors make their thermal noise
 in ``.noise``.
 
-The model bench's figures at every corner and common mode, from the same run (the short transistor
+In this run the model's one-tone gain stays within 1 dB of its small-signal value over the whole range that its fits cover, at every corner, so its P1dB is given as the top of that range, a lower bound. The model bench's figures at every corner and common mode, from the same run (the short transistor
 run's LO is the LO line at RFOUT in the whole-circuit run that the gain is compared with):
 
 .. model:begin
@@ -406,81 +430,101 @@ run's LO is the LO line at RFOUT in the whole-circuit run that the gain is compa
      - Input P1dB (dBm)
      - Gain, model minus transistors (dB)
      - Noise floor (dBm/Hz)
-     - of which converted (dBm/Hz)
+     - of which the balun (dBm/Hz)
+     - of which the core (dBm/Hz)
+     - of which transformer and RF buffer (dBm/Hz)
      - LO feedthrough (dBm)
      - LO, short transistor run (dBm)
    * - ff_cold, 0.25 V
-     - -5.38
-     - -12.79
+     - 8.20
+     - at least -6.50
      - 0.16
-     - -140.99
-     - -141.38
-     - -52.37
-     - -51.99
+     - -144.62
+     - -150.60
+     - -146.50
+     - -154.92
+     - -74.03
+     - -71.09
    * - ff_cold, 0.35 V
-     - -5.45
-     - -12.89
-     - 0.17
-     - -140.97
-     - -141.36
-     - -52.36
-     - -51.94
+     - 8.79
+     - at least -6.75
+     - 0.16
+     - -144.60
+     - -150.53
+     - -146.50
+     - -154.92
+     - -74.35
+     - -70.64
    * - ss_cold, 0.25 V
-     - -5.43
-     - -11.03
-     - 0.16
-     - -149.47
-     - -150.70
-     - -59.25
-     - -58.83
+     - -1.86
+     - at least -7.50
+     - 0.18
+     - -148.60
+     - -154.84
+     - -150.66
+     - -157.36
+     - -75.43
+     - -70.43
    * - ss_cold, 0.35 V
-     - -5.70
-     - -12.62
-     - 0.16
-     - -149.45
-     - -150.67
-     - -59.22
-     - -58.72
+     - -2.22
+     - at least -8.00
+     - 0.18
+     - -148.59
+     - -154.79
+     - -150.66
+     - -157.36
+     - -75.35
+     - -69.54
    * - ss_hot, 0.25 V
-     - 1.57
-     - -7.04
-     - 0.15
-     - -149.37
-     - -151.71
-     - -57.00
-     - -57.03
+     - 8.82
+     - at least -6.50
+     - 0.16
+     - -148.16
+     - -157.16
+     - -149.85
+     - -155.29
+     - -73.12
+     - -73.74
    * - ss_hot, 0.35 V
-     - 0.96
-     - -6.91
-     - 0.15
-     - -149.36
-     - -151.68
-     - -56.98
-     - -57.04
+     - 7.48
+     - at least -6.50
+     - 0.16
+     - -148.15
+     - -157.06
+     - -149.85
+     - -155.29
+     - -73.12
+     - -73.30
    * - tt, 0.25 V
-     - -1.89
-     - -7.61
+     - 1.26
+     - at least -6.50
      - 0.06
-     - -145.40
-     - -146.32
-     - -54.29
-     - -54.04
+     - -146.74
+     - -154.17
+     - -148.47
+     - -155.16
+     - -75.48
+     - -72.42
    * - tt, 0.35 V
-     - -2.12
-     - -7.63
+     - 1.04
+     - at least -6.50
      - 0.05
-     - -145.38
-     - -146.30
-     - -54.29
-     - -54.08
+     - -146.72
+     - -154.09
+     - -148.47
+     - -155.16
+     - -75.48
+     - -72.07
    * - Worst
-     - -5.70 (ss_cold, 0.35 V)
-     - -12.89 (ff_cold, 0.35 V)
-     - 0.17 (ff_cold, 0.35 V)
-     - -140.97 (ff_cold, 0.35 V)
-     - -141.36 (ff_cold, 0.35 V)
-     - -52.36 (ff_cold, 0.35 V)
-     - -51.94 (ff_cold, 0.35 V)
+     - -2.22 (ss_cold, 0.35 V)
+     - at least -8.00 (ss_cold, 0.35 V)
+     - 0.18 (ss_cold, 0.35 V)
+     - -144.60 (ff_cold, 0.35 V)
+     - -150.53 (ff_cold, 0.35 V)
+     - -146.50 (ff_cold, 0.25 V)
+     - -154.92 (ff_cold, 0.25 V)
+     - -73.12 (ss_hot, 0.35 V)
+     - -69.54 (ss_cold, 0.35 V)
 
 .. model:end
 

@@ -231,6 +231,8 @@ With all of these, the clean-clone CI run of commit 8b76883 (2026-12-21, `CI=tru
 
 One run of each transient bench at tt, 0.35 V, 2.44 GHz, timed with ``time`` around ``signoff sim ... -j 1`` at commit 21e96f9 (2026-12-21, with other jobs on the machine), took 55.0 s of CPU for p1db, 46.6 s for upconv and 31.0 s for lo_leak (``--samples 0``, no mismatch). At the other corners and LO frequencies a p1db run took 51.8 to 64.9 s.
 
+The clean-clone CI run of 2cc401a (2026-12-21, ``CI=true bash .ci/run`` with an empty HOME, nothing else running), after the gain plan of the single mixer's second review, took 13 min 35 s wall and 80.1 min of CPU time (78.6 min user, 1.5 min system) on the 8 cores, every configuration and planted fault included. One run of each costly bench at ss_cold (``signoff sim``, one core, 2026-12-21, on 680b1cb's circuit) took about 32 s of CPU for upconv, 40 s for p1db, 81 s for the model bench, 161 s for supply_ramp and 100 s for power_down, and lo_leak took 11.7 s a sample over 48 samples.
+
 Benches
 -------
 

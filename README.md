@@ -20,61 +20,65 @@ ALDEX is a double-balanced dual-gate direct up-conversion mixer for the transmit
 The tables are made by `make results` from the last whole run of each configuration. `signoff/aldex.toml` holds every row of the whole circuit, with the drawn core and balun simulated from their extracted layouts and the other blocks from their schematics; `signoff/aldex_core.toml` and `signoff/if_balun.toml` check each drawn block (DRC, LVS and one row on that block extracted). Each table gives the worst figure of each row over the corners (tt; ss at 1.71 V and -40 C; ss at 1.71 V and 85 C; ff at 1.89 V and -40 C, the last three with the resistor and MIM corners), the input common modes and, for the rows with samples, 16 fixed-seed mismatch samples at each. signoff's Status column says "on the schematic" for every row of the whole circuit, because the bias block and the two buffers, which the specification does not draw, are schematics; the Netlists column, added by `make results` from each bench's run, names the drawn blocks that the row's bench simulated from their extracted layouts.
 
 <!-- results:begin -->
-From `signoff run signoff/aldex.toml` (signoff 1.6c, 2026-12-21 05:04 UTC) in a checkout of commit e163c3f, verdict OPEN; signoff labels the rows schematic. The Netlists column names the blocks that each row's bench simulated from their extracted layout; every other block is its schematic.
+From `signoff run signoff/aldex.toml` (signoff 1.6c, 2026-12-21 10:20 UTC) in a checkout of commit 2cc401a, verdict PASS; signoff labels the rows schematic. The Netlists column names the blocks that each row's bench simulated from their extracted layout; every other block is its schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
-| Whole circuit up-converts, typical, input common mode 0.30 V (transistors) | at least -6 | 4.3832 | dB | tt | 4.3832 | 4.3832 | met on the schematic | aldex_core, if_balun extracted |
-| Conversion gain, weaker sideband, 10 MHz IF at -25 dBm, LO 2.44 GHz at 0 dBm (transistors) | at least -6 | -1.4631 | dB | ss_hot if_cm=0.25 | -1.4631 | 9.2905 | met on the schematic | aldex_core, if_balun extracted |
-| Input 1 dB compression point from a three-point sweep (transistors) | at least -15 | -13.604 | dBm | ff_cold if_cm=0.35 | -13.604 | 6.1043 | met on the schematic | aldex_core, if_balun extracted |
-| LO-to-RF isolation under fixed-seed mismatch, before any trim (transistors) | at least 25 | 31.395 | dB | ff_cold if_cm=0.35 sample 9 | 31.395 | 56.59 | met on the schematic | aldex_core, if_balun extracted |
-| Balun output amplitude imbalance at 10 MHz, single-ended drive (transistors) | at least -1, at most 1 | 0.011048 | dB | ss_hot if_cm=0.35 | 0.0034764 | 0.011048 | met on the schematic | aldex_core, if_balun extracted |
-| Balun output amplitude imbalance at 50 MHz, single-ended drive (transistors) | at least -1, at most 1 | 0.05079 | dB | ss_cold if_cm=0.25 | 0.0070176 | 0.05079 | met on the schematic | aldex_core, if_balun extracted |
-| Balun output phase error from 180 degrees at 10 MHz, single-ended drive (transistors) | at least -5, at most 5 | 0.027995 | deg | tt if_cm=0.25 | 0.0087292 | 0.027995 | met on the schematic | aldex_core, if_balun extracted |
-| Balun output phase error from 180 degrees at 50 MHz, single-ended drive (transistors) | at least -5, at most 5 | -0.79103 | deg | ss_cold if_cm=0.35 | -0.79103 | -0.25176 | met on the schematic | aldex_core, if_balun extracted |
-| IF input return loss, worst input and frequency from 1 kHz to 50 MHz (transistors) | at least 10 | 17.52 | dB | ff_cold if_cm=0.25 | 17.52 | 24.23 | met on the schematic | aldex_core, if_balun extracted |
-| Supply power, typical, LO and IF applied (transistors) | at most 40 | 28.547 | mW | tt | 28.547 | 28.547 | met on the schematic | aldex_core, if_balun extracted |
-| Upper minus lower sideband gain (transistors) | at least -0.5, at most 0.5 | 0.313 | dB | ff_cold if_cm=0.25 | -0.2578 | 0.313 | met on the schematic (stretch) | aldex_core, if_balun extracted |
-| Cross-feedback loop, differential (positive) injection: dB below unity of the largest loop gain over frequency (transistors) | at least 6 | 15.245 | dB | ff_cold if_cm=0.35 | 15.245 | 16.878 | met on the schematic | aldex_core, if_balun extracted |
-| Cross-feedback loop, common-mode (negative) injection: dB below unity of the largest loop gain over frequency (transistors) | at least 6 | 34.248 | dB | tt if_cm=0.35 | 34.248 | 36.013 | met on the schematic | aldex_core, if_balun extracted |
-| RF buffer stability factor K with its matching in place, least from 1 MHz to 10 GHz (transistors) | at least 1 | 2.2241 |  | ff_cold | 2.2241 | 7.0449 | met on the schematic | schematic |
-| Input third-order intercept point (model) | at least -8 | -5.7044 | dBm | ss_cold if_cm=0.35 | -5.7044 | 1.5654 | met on the schematic | aldex_core, if_balun extracted |
-| Model conversion gain minus transistor conversion gain, same corner (model against transistors) | at least -1, at most 1 | 0.16834 | dB | ff_cold if_cm=0.35 | 0.054496 | 0.16834 | met on the schematic | aldex_core, if_balun extracted |
-| RF output noise floor, estimated from .noise at the bias point (model) | at most -150 | -140.97 | dBm/Hz | ff_cold if_cm=0.35 | -149.47 | -140.97 | missed on the schematic (stretch) | aldex_core, if_balun extracted |
-| Balun common-mode feedback loop, broken at its sense input: phase margin at unity loop gain (transistors) | at least 45 | 59.227 | deg | ss_cold if_cm=0.25 | 59.227 | 65.904 | met on the schematic | aldex_core, if_balun extracted |
-| Core lower devices, VDSAT minus VDS at the bias point, least of the four (transistors) | at least 50 | 131.91 | mV | ss_cold if_cm=0.25 | 131.91 | 271.29 | met on the schematic | aldex_core, if_balun extracted |
-| Core upper devices, VDS minus VDSAT at the bias point, least of the four (transistors) | at least 50 | 1555.8 | mV | ss_hot if_cm=0.25 | 1555.8 | 1790.7 | met on the schematic | aldex_core, if_balun extracted |
-| Core lower devices stay in triode over the whole LO cycle, LO and -25 dBm IF applied: least VDSAT minus VDS (transistors) | at least 0 | 20.956 | mV | ss_cold if_cm=0.35 | 20.956 | 164.47 | met on the schematic | aldex_core, if_balun extracted |
-| Core upper devices stay in saturation over the LO cycle: least VDS minus VDSAT (transistors) | at least 50 | 1448.6 | mV | ss_hot if_cm=0.25 | 1448.6 | 1651.2 | met on the schematic | aldex_core, if_balun extracted |
-| LO swing at the core's upper gates, 2.44 GHz peak per side; above 0.2 V the lower devices leave triode at the cold corners (transistors) | at least 0.08, at most 0.2 | 0.0934 | V | ss_cold if_cm=0.25 | 0.0934 | 0.158 | met on the schematic | aldex_core, if_balun extracted |
-| Weaker-sideband gain in the first IF period against the measured one, so the measurement window is settled (transistors) | at most 0.1 | 0.0141 | dB | ff_cold if_cm=0.25 | 0.0003 | 0.0141 | met on the schematic | aldex_core, if_balun extracted |
-| Conversion gain, weaker sideband, LO at 2.410 and 2.4735 GHz with the 10 MHz IF (transistors) | at least -6 | -2.5066 | dB | ss_hot f_lo=2473500000.0 if_cm=0.25 | -2.5066 | 10.046 | met on the schematic | aldex_core, if_balun extracted |
-| LO +/- 2 IF spur below the weaker sideband, -25 dBm IF (transistors) | at least 35 | 45.499 | dB | ss_cold if_cm=0.35 | 45.499 | 48.066 | met on the schematic | aldex_core, if_balun extracted |
-| Conversion gain under fixed-seed mismatch, every sample, from the isolation bench's run with the IF applied (transistors) | at least -6 | -2.1663 | dB | ss_hot if_cm=0.25 sample 10 | -2.1663 | -1.0995 | met on the schematic | aldex_core, if_balun extracted |
-| Sigma of the conversion gain from mismatch, 16 fixed-seed samples (transistors) | at most 0.3 | 0.30436 | dB | ss_hot if_cm=0.35, sigma of 16 samples | 0.30287 | 0.30436 | missed on the schematic | aldex_core, if_balun extracted |
-| Core lower devices stay in triode over one IF period under fixed-seed mismatch, every sample (transistors) | at least 0 | 12.146 | mV | ss_cold if_cm=0.35 sample 8 | 12.146 | 25.121 | met on the schematic | aldex_core, if_balun extracted |
-| Core lower devices, least VDSAT minus VDS over one IF period at -15 dBm (transistors) | at least 0 | -120.54 | mV | ss_cold if_cm=0.35 | -120.54 | 71.683 | missed on the schematic | aldex_core, if_balun extracted |
-| Balun stage 1, least drain current of either side over one IF period at -15 dBm (transistors) | at least 0.1 | 1.1576 | mA | ss_cold if_cm=0.35 | 1.1576 | 1.2343 | met on the schematic | aldex_core, if_balun extracted |
+| Whole circuit up-converts, typical, input common mode 0.30 V (transistors) | at least -6 | 0.4685 | dB | tt | 0.4685 | 0.4685 | met on the schematic | aldex_core, if_balun extracted |
+| Conversion gain, weaker sideband, 10 MHz IF at -25 dBm, LO 2.44 GHz at 0 dBm (transistors) | at least -6 | -3.025 | dB | ss_hot if_cm=0.25 | -3.025 | 4.4034 | met on the schematic | aldex_core, if_balun extracted |
+| Input 1 dB compression point from a three-point sweep (transistors) | at least -15 | -10 | dBm | tt if_cm=0.25 | -10 | -10 | met on the schematic | aldex_core, if_balun extracted |
+| LO-to-RF isolation under fixed-seed mismatch, before any trim (transistors) | at least 25 | 27.921 | dB | ff_cold if_cm=0.35 sample 16 | 27.921 | 57.135 | met on the schematic | aldex_core, if_balun extracted |
+| Balun output amplitude imbalance at 10 MHz, single-ended drive (transistors) | at least -1, at most 1 | 0.015953 | dB | ss_cold if_cm=0.35 | 0.0071747 | 0.015953 | met on the schematic | aldex_core, if_balun extracted |
+| Balun output amplitude imbalance at 50 MHz, single-ended drive (transistors) | at least -1, at most 1 | -0.12255 | dB | ss_hot if_cm=0.35 | -0.12255 | -0.067201 | met on the schematic | aldex_core, if_balun extracted |
+| Balun output phase error from 180 degrees at 10 MHz, single-ended drive (transistors) | at least -5, at most 5 | -0.33166 | deg | ss_hot if_cm=0.35 | -0.33166 | -0.11229 | met on the schematic | aldex_core, if_balun extracted |
+| Balun output phase error from 180 degrees at 50 MHz, single-ended drive (transistors) | at least -5, at most 5 | -1.0631 | deg | ss_cold if_cm=0.35 | -1.0631 | -0.24032 | met on the schematic | aldex_core, if_balun extracted |
+| IF input return loss, worst input and frequency from 1 kHz to 50 MHz (transistors) | at least 10 | 17.6 | dB | ff_cold if_cm=0.25 | 17.6 | 31.276 | met on the schematic | aldex_core, if_balun extracted |
+| Supply power, typical, LO and IF applied (transistors) | at most 40 | 35.288 | mW | tt | 35.288 | 35.288 | met on the schematic | aldex_core, if_balun extracted |
+| Upper minus lower sideband gain (transistors) | at least -0.5, at most 0.5 | 0.2566 | dB | ff_cold if_cm=0.25 | -0.2418 | 0.2566 | met on the schematic (stretch) | aldex_core, if_balun extracted |
+| Cross-feedback loop, differential (positive) injection: dB below unity of the largest loop gain over frequency (transistors) | at least 6 | 16.873 | dB | ff_cold if_cm=0.35 | 16.873 | 18.496 | met on the schematic | aldex_core, if_balun extracted |
+| Cross-feedback loop, common-mode (negative) injection: dB below unity of the largest loop gain over frequency (transistors) | at least 6 | 31.729 | dB | ss_hot if_cm=0.35 | 31.729 | 33.427 | met on the schematic | aldex_core, if_balun extracted |
+| RF buffer stability factor K with its matching in place, least from 1 MHz to 10 GHz (transistors) | at least 1 | 1.5335 |  | ff_cold | 1.5335 | 4.2998 | met on the schematic | schematic |
+| Input third-order intercept point (model) | at least -8 | -2.221 | dBm | ss_cold if_cm=0.35 | -2.221 | 8.818 | met on the schematic | aldex_core, if_balun extracted |
+| Model conversion gain minus transistor conversion gain, same corner (model against transistors) | at least -1, at most 1 | 0.18328 | dB | ss_cold if_cm=0.35 | 0.054234 | 0.18328 | met on the schematic | aldex_core, if_balun extracted |
+| RF output noise floor, estimated from .noise at the bias point (model) | at most -150 | -144.6 | dBm/Hz | ff_cold if_cm=0.35 | -148.6 | -144.6 | missed on the schematic (stretch) | aldex_core, if_balun extracted |
+| Balun common-mode feedback loop, broken at its sense input: phase margin at unity loop gain (transistors) | at least 45 | 58.066 | deg | ss_cold if_cm=0.25 | 58.066 | 65.923 | met on the schematic | aldex_core, if_balun extracted |
+| Bias block's middle-node loop, broken inside the loop: phase margin at unity loop gain (transistors) | at least 45 | 71.791 | deg | ss_cold | 71.791 | 76.016 | met on the schematic | aldex_core, if_balun extracted |
+| Core lower devices, VDSAT minus VDS at the bias point, least of the four (transistors) | at least 50 | 187.35 | mV | ff_cold if_cm=0.25 | 187.35 | 320.41 | met on the schematic | aldex_core, if_balun extracted |
+| Core upper devices, VDS minus VDSAT at the bias point, least of the four (transistors) | at least 50 | 1554.2 | mV | ss_hot if_cm=0.25 | 1554.2 | 1791.5 | met on the schematic | aldex_core, if_balun extracted |
+| Core lower devices stay in triode over the whole LO cycle, LO and -25 dBm IF applied: least VDSAT minus VDS (transistors) | at least 0 | 91.178 | mV | ss_cold if_cm=0.35 | 91.178 | 205.69 | met on the schematic | aldex_core, if_balun extracted |
+| Core upper devices stay in saturation over the LO cycle: least VDS minus VDSAT (transistors) | at least 50 | 1392 | mV | ss_hot if_cm=0.35 | 1392 | 1674.3 | met on the schematic | aldex_core, if_balun extracted |
+| LO swing at the core's upper gates, 2.44 GHz peak per side; above 0.2 V the lower devices leave triode at the cold corners (transistors) | at least 0.08, at most 0.2 | 0.1658 | V | ss_hot if_cm=0.25 | 0.1145 | 0.1658 | met on the schematic | aldex_core, if_balun extracted |
+| Weaker-sideband gain in the first IF period against the measured one, so the measurement window is settled (transistors) | at most 0.1 | 0.0069 | dB | ss_cold if_cm=0.25 | 0.0013 | 0.0069 | met on the schematic | aldex_core, if_balun extracted |
+| Conversion gain, weaker sideband, LO at 2.410 and 2.4735 GHz with the 10 MHz IF (transistors) | at least -6 | -3.6766 | dB | ss_hot f_lo=2473500000.0 if_cm=0.25 | -3.6766 | 5.2989 | met on the schematic | aldex_core, if_balun extracted |
+| Input 1 dB compression point, LO at 2.410 and 2.4735 GHz, from a three-point sweep (transistors) | at least -15 | -10 | dBm | tt f_lo=2410000000.0 if_cm=0.35 | -10 | -10 | met on the schematic | aldex_core, if_balun extracted |
+| Conversion gain, weaker sideband, at most +6 dB, LO 2.44 GHz (transistors) | at most 6 | 4.4034 | dB | ff_cold if_cm=0.35 | -3.025 | 4.4034 | met on the schematic | aldex_core, if_balun extracted |
+| Conversion gain, weaker sideband, at most +6 dB, LO at 2.410 and 2.4735 GHz (transistors) | at most 6 | 5.3881 | dB | ff_cold f_lo=2473500000.0 if_cm=0.35 | -3.6766 | 5.3881 | met on the schematic | aldex_core, if_balun extracted |
+| LO +/- 2 IF spur below the weaker sideband, -25 dBm IF (transistors) | at least 35 | 52.088 | dB | ss_cold if_cm=0.35 | 52.088 | 57.539 | met on the schematic | aldex_core, if_balun extracted |
+| Conversion gain under fixed-seed mismatch, every sample, from the isolation bench's run with the IF applied (transistors) | at least -6 | -3.3154 | dB | ss_hot if_cm=0.25 sample 14 | -3.3154 | -2.4861 | met on the schematic | aldex_core, if_balun extracted |
+| Sigma of the conversion gain from mismatch, 16 fixed-seed samples (transistors) | at most 0.3 | 0.23273 | dB | ss_cold if_cm=0.35, sigma of 16 samples | 0.17709 | 0.23273 | met on the schematic | aldex_core, if_balun extracted |
+| Core lower devices stay in triode over one IF period under fixed-seed mismatch, every sample (transistors) | at least 0 | 85.681 | mV | ss_cold if_cm=0.35 sample 3 | 85.681 | 93.115 | met on the schematic | aldex_core, if_balun extracted |
+| Core lower devices, least VDSAT minus VDS over one IF period at -15 dBm (transistors) | at least 0 | 34.452 | mV | ss_cold if_cm=0.35 | 34.452 | 162.43 | met on the schematic | aldex_core, if_balun extracted |
+| Balun stage 1, least drain current of either side over one IF period at -15 dBm (transistors) | at least 0.1 | 1.248 | mA | ss_cold if_cm=0.35 | 1.248 | 1.3137 | met on the schematic | aldex_core, if_balun extracted |
 | Transformer primary as a winding, driven differentially, Q at 2.44 GHz (lumped model) | at least 7.76, at most 8.24 | 7.9996 |  | tt | 7.9996 | 7.9996 | met on the schematic | aldex_core extracted |
 | Transformer secondary, Q at 2.44 GHz (lumped model) | at least 7.76, at most 8.24 | 7.878 |  | tt | 7.878 | 7.878 | met on the schematic | aldex_core extracted |
-| Transformer primary resonance with its tuning MIM, core and RF buffer in place (transistors) | at least 2.4, at most 2.4835 | 2.4521 | GHz | tt | 2.4521 | 2.4521 | met on the schematic | aldex_core extracted |
-| Transformer primary resonance at every corner: the MIM corners (+/-11.5 %) and no more (transistors) | at least 2.28, at most 2.6 | 2.5467 | GHz | ff_cold | 2.3542 | 2.5467 | met on the schematic | aldex_core extracted |
-| Primary impedance at 2.44 GHz below its peak, de-Qed tank (transistors) | at most 1.5 | 0.72133 | dB | ff_cold | 0.012167 | 0.72133 | met on the schematic | aldex_core extracted |
-| Supply current with PD high, IF and LO applied (transistors) | at most 10 | 0.18719 | uA | ss_hot | 0.042425 | 0.18719 | met on the schematic | aldex_core, if_balun extracted |
-| From PD falling to the conversion gain within 1 dB of its final value (transistors) | at most 1000 | 408.2 | ns | ss_cold | 363.11 | 408.2 | met on the schematic | aldex_core, if_balun extracted |
-| From VDD reaching 1.71 V on a 1 us ramp, PD low, to the conversion gain within 1 dB of its final value (transistors) | at most 1000 | 103.43 | ns | ff_cold | 8.2 | 103.43 | met on the schematic | aldex_core, if_balun extracted |
+| Transformer primary resonance with its tuning MIM, core and RF buffer in place (transistors) | at least 2.4, at most 2.4835 | 2.4486 | GHz | tt | 2.4486 | 2.4486 | met on the schematic | aldex_core extracted |
+| Transformer primary resonance at every corner: the MIM corners (+/-11.5 %) and no more (transistors) | at least 2.28, at most 2.6 | 2.3629 | GHz | ss_hot | 2.3629 | 2.5146 | met on the schematic | aldex_core extracted |
+| Primary impedance at 2.44 GHz below its peak, de-Qed tank (transistors) | at most 1.5 | 0.56043 | dB | ss_hot | 0.0038299 | 0.56043 | met on the schematic | aldex_core extracted |
+| Supply current with PD high, IF and LO applied (transistors) | at most 10 | 0.19504 | uA | ss_hot | 0.050165 | 0.19504 | met on the schematic | aldex_core, if_balun extracted |
+| From PD falling to the conversion gain within 1 dB of its final value (transistors) | at most 1000 | 440.98 | ns | ss_cold | 383.61 | 440.98 | met on the schematic | aldex_core, if_balun extracted |
+| From VDD reaching 1.71 V on a 1 us ramp, PD low, to the conversion gain within 1 dB of its final value (transistors) | at most 1000 | 103.43 | ns | ff_cold | 0 | 103.43 | met on the schematic | aldex_core, if_balun extracted |
 
-From `signoff run signoff/aldex_core.toml` (signoff 1.6c, 2026-12-21 05:06 UTC) in a checkout of commit e163c3f, verdict PASS; signoff labels the rows layout. The Netlists column names the blocks that each row's bench simulated from their extracted layout; every other block is its schematic.
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
-|---|---|---|---|---|---|---|---|---|
-| Conversion gain, weaker sideband, 10 MHz IF at -25 dBm, LO 2.44 GHz at 0 dBm, with aldex_core extracted (transistors) | at least -6 | -1.4216 | dB | ss_hot if_cm=0.25 | -1.4216 | 9.4282 | met | aldex_core extracted |
-
-From `signoff run signoff/if_balun.toml` (signoff 1.6c, 2026-12-21 05:07 UTC) in a checkout of commit e163c3f, verdict PASS; signoff labels the rows layout. The Netlists column names the blocks that each row's bench simulated from their extracted layout; every other block is its schematic.
+From `signoff run signoff/aldex_core.toml` (signoff 1.6c, 2026-12-21 10:22 UTC) in a checkout of commit 2cc401a, verdict PASS; signoff labels the rows layout. The Netlists column names the blocks that each row's bench simulated from their extracted layout; every other block is its schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
-| Balun output phase error from 180 degrees at 50 MHz, single-ended drive, with if_balun extracted (transistors) | at least -5, at most 5 | -0.73012 | deg | ss_hot if_cm=0.35 | -0.73012 | -0.2394 | met | if_balun extracted |
+| Conversion gain, weaker sideband, 10 MHz IF at -25 dBm, LO 2.44 GHz at 0 dBm, with aldex_core extracted (transistors) | at least -6 | -2.9867 | dB | ss_hot if_cm=0.25 | -2.9867 | 4.5348 | met | aldex_core extracted |
+
+From `signoff run signoff/if_balun.toml` (signoff 1.6c, 2026-12-21 10:23 UTC) in a checkout of commit 2cc401a, verdict PASS; signoff labels the rows layout. The Netlists column names the blocks that each row's bench simulated from their extracted layout; every other block is its schematic.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
+|---|---|---|---|---|---|---|---|---|
+| Balun output phase error from 180 degrees at 50 MHz, single-ended drive, with if_balun extracted (transistors) | at least -5, at most 5 | -0.842 | deg | ss_hot if_cm=0.35 | -0.842 | -0.22621 | met | if_balun extracted |
 <!-- results:end -->
 
 Rows that are not met yet, or whose part is not built, stand in `signoff/pending` with their reason. CI prints that list.
@@ -107,23 +111,31 @@ Voltage gain of each stage on the upper sideband at -25 dBm IF, from the upconv 
 <!-- stages:begin -->
 | Run | Balun | Core | Transformer | RF buffer | Weaker sideband (dB) |
 |---|---|---|---|---|---|
-| ff_cold, LO 2.41 GHz, input common mode 0.25 | 5.8 | 0.306 | 0.752 | 2.23 | 8.29 |
-| ff_cold, LO 2.4735 GHz, input common mode 0.25 | 5.8 | 0.363 | 0.761 | 2.24 | 10 |
-| ff_cold, input common mode 0.25 | 5.8 | 0.335 | 0.756 | 2.23 | 9.19 |
-| ff_cold, input common mode 0.35 | 5.86 | 0.335 | 0.756 | 2.23 | 9.29 |
-| ss_cold, LO 2.41 GHz, input common mode 0.25 | 6.01 | 0.228 | 0.766 | 1.49 | 3.89 |
-| ss_cold, LO 2.4735 GHz, input common mode 0.25 | 6.01 | 0.184 | 0.774 | 1.49 | 2.13 |
-| ss_cold, input common mode 0.25 | 6.01 | 0.208 | 0.77 | 1.49 | 3.13 |
-| ss_cold, input common mode 0.35 | 6.12 | 0.208 | 0.77 | 1.49 | 3.31 |
-| ss_hot, LO 2.41 GHz, input common mode 0.25 | 5.5 | 0.128 | 0.766 | 1.63 | -0.661 |
-| ss_hot, LO 2.4735 GHz, input common mode 0.25 | 5.5 | 0.102 | 0.775 | 1.62 | -2.51 |
-| ss_hot, input common mode 0.25 | 5.5 | 0.116 | 0.77 | 1.63 | -1.46 |
-| ss_hot, input common mode 0.35 | 5.57 | 0.116 | 0.77 | 1.63 | -1.35 |
-| tt | 5.68 | 0.222 | 0.763 | 1.75 | 4.38 |
-| tt, LO 2.41 GHz, input common mode 0.25 | 5.65 | 0.219 | 0.759 | 1.74 | 4.05 |
-| tt, LO 2.4735 GHz, input common mode 0.25 | 5.65 | 0.218 | 0.768 | 1.75 | 4.3 |
-| tt, input common mode 0.25 | 5.65 | 0.222 | 0.763 | 1.75 | 4.33 |
-| tt, input common mode 0.35 | 5.71 | 0.222 | 0.763 | 1.75 | 4.45 |
+| ff_cold, LO 2.41 GHz, input common mode 0.25 | 3.13 | 0.214 | 0.773 | 3.37 | 3.32 |
+| ff_cold, LO 2.41 GHz, input common mode 0.35 | 3.16 | 0.214 | 0.773 | 3.37 | 3.42 |
+| ff_cold, LO 2.4735 GHz, input common mode 0.25 | 3.13 | 0.258 | 0.785 | 3.39 | 5.3 |
+| ff_cold, LO 2.4735 GHz, input common mode 0.35 | 3.16 | 0.258 | 0.785 | 3.39 | 5.39 |
+| ff_cold, input common mode 0.25 | 3.13 | 0.235 | 0.779 | 3.38 | 4.31 |
+| ff_cold, input common mode 0.35 | 3.16 | 0.235 | 0.779 | 3.38 | 4.4 |
+| ss_cold, LO 2.41 GHz, input common mode 0.25 | 3.32 | 0.195 | 0.79 | 2.4 | 1.45 |
+| ss_cold, LO 2.41 GHz, input common mode 0.35 | 3.39 | 0.195 | 0.79 | 2.4 | 1.64 |
+| ss_cold, LO 2.4735 GHz, input common mode 0.25 | 3.32 | 0.175 | 0.801 | 2.4 | 0.618 |
+| ss_cold, LO 2.4735 GHz, input common mode 0.35 | 3.39 | 0.175 | 0.801 | 2.4 | 0.801 |
+| ss_cold, input common mode 0.25 | 3.32 | 0.188 | 0.795 | 2.4 | 1.2 |
+| ss_cold, input common mode 0.35 | 3.39 | 0.188 | 0.795 | 2.4 | 1.38 |
+| ss_hot, LO 2.41 GHz, input common mode 0.25 | 3.03 | 0.125 | 0.789 | 2.41 | -2.72 |
+| ss_hot, LO 2.41 GHz, input common mode 0.35 | 3.07 | 0.125 | 0.789 | 2.41 | -2.59 |
+| ss_hot, LO 2.4735 GHz, input common mode 0.25 | 3.03 | 0.11 | 0.8 | 2.4 | -3.68 |
+| ss_hot, LO 2.4735 GHz, input common mode 0.35 | 3.07 | 0.11 | 0.8 | 2.4 | -3.55 |
+| ss_hot, input common mode 0.25 | 3.03 | 0.12 | 0.794 | 2.41 | -3.02 |
+| ss_hot, input common mode 0.35 | 3.07 | 0.12 | 0.794 | 2.41 | -2.9 |
+| tt | 3.15 | 0.171 | 0.786 | 2.63 | 0.469 |
+| tt, LO 2.41 GHz, input common mode 0.25 | 3.13 | 0.16 | 0.781 | 2.63 | -0.34 |
+| tt, LO 2.41 GHz, input common mode 0.35 | 3.17 | 0.16 | 0.781 | 2.63 | -0.236 |
+| tt, LO 2.4735 GHz, input common mode 0.25 | 3.13 | 0.179 | 0.792 | 2.63 | 0.954 |
+| tt, LO 2.4735 GHz, input common mode 0.35 | 3.17 | 0.179 | 0.792 | 2.63 | 1.06 |
+| tt, input common mode 0.25 | 3.13 | 0.171 | 0.786 | 2.63 | 0.418 |
+| tt, input common mode 0.35 | 3.17 | 0.171 | 0.786 | 2.63 | 0.522 |
 <!-- stages:end -->
 
 ## Running it
