@@ -29,7 +29,7 @@ inside the core, whose single-ended secondary drives a cascoded common-source bu
 lumped model with a Q of 8 outside the drawn blocks. The core and the balun are drawn in Magic and
 simulated from their extracted layouts; the bias block and the two buffers are schematics.
 
-The chain is set for a weaker sideband near -1 dB at tt and inside -4 to +6 dB at every corner,
+The chain is set for a weaker sideband near 0 dB at tt and inside -4 to +6 dB at every corner,
 both input common modes and the band's ends. The balun's gain is held near 3, so that at -15 dBm
 each IF gate swings about 0.09 V against the lower core devices' overdrive of about 0.3 V, and the
 RF buffer takes up the gain after the core. The core's conversion falls by a factor of about 3 from

@@ -104,7 +104,7 @@ The core and the balun are drawn in Magic by one script each (`layout/aldex_core
 
 ## Gain plan
 
-The chain is set for a weaker sideband near -1 dB at tt and inside -4 to +6 dB at every corner, both input common modes and the band's ends. The balun's gain is held near 3, so that at -15 dBm each IF gate swings about 0.09 V against the lower core devices' overdrive of about 0.3 V, and the RF buffer takes up the gain after the core. The core's conversion falls by a factor of about 3 from the fast cold corner to the slow hot one, mostly through mobility. Two things work against that: the LO and RF buffers take their current from a reference that follows the lower devices' overdrive, and the LO tanks are tuned near 2.57 GHz at tt, above the band, so that the MIM-high corners, which are also the slow ones, sit nearer the tanks' peak. The LO swing at the upper gates then runs from about 0.11 V at ff_cold to 0.17 V at ss_hot.
+The chain is set for a weaker sideband near 0 dB at tt and inside -4 to +6 dB at every corner, both input common modes and the band's ends. The balun's gain is held near 3, so that at -15 dBm each IF gate swings about 0.09 V against the lower core devices' overdrive of about 0.3 V, and the RF buffer takes up the gain after the core. The core's conversion falls by a factor of about 3 from the fast cold corner to the slow hot one, mostly through mobility. Two things work against that: the LO and RF buffers take their current from a reference that follows the lower devices' overdrive, and the LO tanks are tuned near 2.57 GHz at tt, above the band, so that the MIM-high corners, which are also the slow ones, sit nearer the tanks' peak. The LO swing at the upper gates then runs from about 0.11 V at ff_cold to 0.17 V at ss_hot.
 
 Voltage gain of each stage on the upper sideband at -25 dBm IF, from the upconv bench of the same run (core and balun extracted, other blocks schematic). The balun figure is from the IF pin node to the core's IF gates, differential.
 
