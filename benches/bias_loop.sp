@@ -30,7 +30,7 @@ RSRCN SRCN IFN 50
 * The inductor keeps the DC point of the closed loop and the capacitor injects
 * at XRL's gate. VIFB keeps the balun's reference input, XVI, the clamp and its
 * wiring, and a copy of XRL with its channel on VSS stands in for the gate it
-* loses. XRL is in triode with about 35 mV across it, so the copy's gate
+* loses. XRL is in triode with 26 to 37 mV across it, so the copy's gate
 * capacitance matches within 1 %, but the break neglects XRL's gate-drain
 * feedthrough from VIFB to RM.
 LBRK VIFB VIFR 1e6
@@ -57,7 +57,7 @@ meas ac phase_at_ugf find loop_phase at=$&ugf
 let ugf_mhz = ugf/1e6
 echo "ugf_mhz = $&ugf_mhz"
 
-* Wrapped into (-180, 180] so that a loop of the wrong sign reads near zero
+* Wrapped into (-180, 180] so that a loop of the wrong sign reads a negative margin
 let pm_deg = 180 + phase_at_ugf
 while pm_deg > 180
   let pm_deg = pm_deg - 360

@@ -21,7 +21,7 @@ XRLN VLOB LGN VSS sky130_fd_pr__res_high_po_0p69 L=41
 
 * PRIMARY TUNING AND DE-Q
 XCTA OUTN OUTP sky130_fd_pr__cap_mim_m3_1 W=8.5 L=19.2  $ anti-parallel halves, so each output carries one bottom plate
-XCTB OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=8.5 L=19.2  $ 2.45 GHz at tt with the drain load, 2.34 and 2.55 GHz at the MIM corners
+XCTB OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=8.5 L=19.2  $ 2.45 GHz at tt with the drain load, 2.36 and 2.51 GHz at the MIM corners
 XRQ OUTP OUTN VSS sky130_fd_pr__res_high_po_1p41 L=1.75  $ 650 ohm, loaded Q near 5
 
 * OFFSET BUDGET
