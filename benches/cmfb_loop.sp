@@ -6,7 +6,7 @@ VDD VDD 0 {vdd}
 VREF VREF 0 {vdd}
 IB VREF IBIAS 50u
 VPD PD 0 0
-XBIAS VDD 0 IBIAS PD PDH VIFB VLOB IREF ILO IRF VIFB aldex_bias
+XBIAS VDD 0 IBIAS PD PDH VIFB VLOB IREF ILO IRF VIFB PG GB aldex_bias
 VBUF VBUF 0 0.8
 RILO VBUF ILO 10k
 RIRF VBUF IRF 10k

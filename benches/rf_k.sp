@@ -10,7 +10,7 @@ VDD vdd 0 {vdd}
 VREF vref 0 {vdd}
 IB vref ibias 50u
 VPD pd 0 0
-XBIAS vdd 0 ibias pd pdh vifb vlob ibal ilo iref vifb aldex_bias
+XBIAS vdd 0 ibias pd pdh vifb vlob ibal ilo iref vifb pg gb aldex_bias
 RBAL vdd ibal 20k
 VLOAD vload 0 0.9
 RILO vload ilo 10k

@@ -7,7 +7,7 @@ IB vref ibias 50u
 VPD pd 0 0
 RLOAD rfout 0 50
 
-XBIAS vdd 0 ibias pd pdh vifb vlob ibal ilo irf vifb aldex_bias
+XBIAS vdd 0 ibias pd pdh vifb vlob ibal ilo irf vifb pg gb aldex_bias
 RBAL vdd ibal 20k
 XCORE prip prin vifb vifb vdd vdd vlob 0 aldex_core
 XXFMR prip prin vdd sech vrfb 0 aldex_xfmr

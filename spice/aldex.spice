@@ -2,7 +2,7 @@
 .subckt aldex VDD VSS IFP IFN LOP LON RFOUT IBIAS PD
 
 * BLOCKS
-XBIAS VDD VSS IBIAS PD PDH VIFB VLOB IBAL ILO IRF VIFB aldex_bias
+XBIAS VDD VSS IBIAS PD PDH VIFB VLOB IBAL ILO IRF VIFB PG GB aldex_bias
 XBALUN VDD VSS IFP IFN IFGP IFGN IFGP IFGN CMS CMS VIFB IBAL PDH if_balun
 XLO VDD VSS LOP LON LOBP LOBN ILO lo_buffer
 XCORE PRIP PRIN IFGP IFGN LOBP LOBN VLOB VSS aldex_core

@@ -1,7 +1,9 @@
 * ALDEX bias and power-down
-.subckt aldex_bias VDD VSS IBIAS PD PDH VIFB VLOB IBAL ILO IRF VIFR
+.subckt aldex_bias VDD VSS IBIAS PD PDH VIFB VLOB IBAL ILO IRF VIFR PG GB
 * VIFR is XRL's gate. The top level joins it to VIFB, and the bias loop testbench
-* opens the middle-node loop there.
+* opens the middle-node loop there. PG and GB are the pfet mirrors' gate lines,
+* brought out for the quadrature pair's extra copies (iq_bias); both are pulled
+* to VDD in power-down.
 
 * POWER-DOWN BUFFER
 XPI1 PDB PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
