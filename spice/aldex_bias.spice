@@ -1,5 +1,5 @@
 * ALDEX bias and power-down
-.subckt aldex_bias VDD VSS IBIAS PD PDH VIFB VLOB IBAL ILO IRF VIFR PG GB
+.subckt aldex_bias VDD VSS IBIAS PD PDH VIFB VLOB IBAL ILO IRF VIFR PG GB rf_units=16
 * VIFR is XRL's gate. The top level joins it to VIFB, and the bias loop testbench
 * opens the middle-node loop there. PG and GB are the pfet mirrors' gate lines,
 * brought out for the quadrature pair's extra copies (iq_bias); both are pulled
@@ -37,7 +37,7 @@ XVR0 VX VSS VSS sky130_fd_pr__res_high_po_2p85 L=40  $ two 4.7 kOhm strips, 100 
 XVR1 VX VSS VSS sky130_fd_pr__res_high_po_2p85 L=40
 XGP2 GB GB VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 m=2 mult=2  $ 80/2 units; a lower VSG leaves XVI in saturation at ss_hot
 XP1 ILO GB VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 m=8 mult=8  $ 0.54 mA at tt into the LO buffer's eight-finger reference; the LO swing follows it 1:1
-XP2 IRF GB VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 m=16 mult=16  $ 1.1 mA at tt into the RF buffer's sixteen-finger replica
+XP2 IRF GB VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 m={rf_units} mult={rf_units}  $ 1.1 mA at tt with 16 units into the RF buffer's sixteen-finger replica
 
 * REPLICA STACK AT 50 UA A FINGER
 * XRU sets VLOB and XRL sets VIFB, each from many core fingers. An offset of

@@ -74,3 +74,17 @@ def test_garbled_supply_fails(tmp_path):
 
     assert result.returncode != 0
     assert "startup_ns" not in result.stdout
+
+
+def test_main_refuses_half_the_arguments(capsys):
+    assert post_supply_ramp.main(["iq_supply_ramp.txt"]) == 1
+    assert "both" in capsys.readouterr().err
+
+
+def test_main_refuses_a_ramp_that_is_no_number(capsys):
+    assert post_supply_ramp.main(["iq_supply_ramp.txt", "fast"]) == 1
+    assert "not a number" in capsys.readouterr().err
+
+
+def test_ramp_crossing_of_a_shorter_ramp():
+    assert post_supply_ramp.ramp_crossing(1.8, 150.0) == pytest.approx(142.5e-9)
