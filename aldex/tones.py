@@ -167,6 +167,12 @@ def tone_amplitude(waveform, frequency, t_start, t_stop, whole=None):
     return _amplitude(samples, span, frequency, waveform.source)
 
 
+def tone_phasor(waveform, frequency, t_start, t_stop, whole=None):
+    """Complex peak amplitude of one tone, its phase taken at t_start, over whole periods as tone_amplitude."""
+    samples, span = _window(waveform, t_start, t_stop, (whole or frequency,))
+    return _phasor(samples, span, frequency, waveform.source)
+
+
 def sideband_powers(waveform, f_lo, f_if, t_start, t_stop):
     """Upper sideband, lower sideband and LO tone in dBm into 50 ohm.
 
@@ -244,6 +250,10 @@ def _window(waveform, t_start, t_stop, frequencies):
 
 
 def _amplitude(samples, span, frequency, source):
+    return abs(_phasor(samples, span, frequency, source))
+
+
+def _phasor(samples, span, frequency, source):
     count = len(samples)
     cycles = frequency * span
     if not 2 * cycles < count:
@@ -258,4 +268,4 @@ def _amplitude(samples, span, frequency, source):
     else:
         phase = np.mod(np.arange(count) * (cycles / count), 1.0)
     kernel = np.exp(-2j * np.pi * phase)
-    return 2 * abs(samples @ kernel) / count
+    return 2 * (samples @ kernel) / count
