@@ -99,8 +99,7 @@ def main():
         return 1
 
     for suffix, figures in results.items():
-        for name, value in figures.items():
-            print(f"{name}_{suffix} = {value:.5f}")
+        print(f"ratio_{suffix} = {figures['ratio']:.5f}")
     ratios = [figures[name] for figures in results.values() for name in ("ratio", "ratio_q")]
     phases = [figures["phase_deg"] for figures in results.values()]
     print(f"ratio_min = {min(ratios):.5f}")
