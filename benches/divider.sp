@@ -79,13 +79,13 @@ XCOREQ vddc vddc vifb vifb lobqp lobqn vlob 0 aldex_core
 alter @vlo2p[sin] = [ 0 0.2236 4.6e9 ]
 alter @vlo2n[sin] = [ 0 -0.2236 4.6e9 ]
 tran 5.4347826087p 20n 0 5.4347826087p
-meas tran divider_ma_raw avg i(vmdiv) from=10n to=20n
-meas tran iref_ua_raw avg i(vmref) from=10n to=20n
-let divider_ma = 1000*divider_ma_raw
-let iref_ua = 1e6*iref_ua_raw
+linearize v(ip) v(in) v(qp) v(qn) v(xcorei.lgp) v(xcorei.lgn) v(xcoreq.lgp) v(xcoreq.lgn) i(vmdiv) i(vmref)
+
+* DIVIDER SUPPLY AND REFERENCE CURRENT, 10 TO 20 NS ON THIS STEP
+let divider_ma = 1000*mean(i(vmdiv)[1840,3679])
+let iref_ua = 1e6*mean(i(vmref)[1840,3679])
 echo "divider_ma = $&divider_ma"
 echo "iref_ua = $&iref_ua"
-linearize v(ip) v(in) v(qp) v(qn) v(xcorei.lgp) v(xcorei.lgn) v(xcoreq.lgp) v(xcoreq.lgn)
 let iout = v(ip) - v(in)
 let qout = v(qp) - v(qn)
 wrdata divider_4g6_m6.txt iout qout v(xcorei.lgp) v(xcorei.lgn) v(xcoreq.lgp) v(xcoreq.lgn)
