@@ -5,11 +5,15 @@ PACKAGES := build/python-packages.stamp
 CROSSINGS := ss_cold_plow,ss_hot_plow,ff_hot_lowvdd,ff_cold_phigh
 CROSSING_BENCHES := core_op balun_ac balun_loop cmfb_loop bias_loop rf_k xfmr upconv
 
-.PHONY: upconv test layout extract signoff results crossings midnode noise-check touchstone plots clean
+.PHONY: upconv iq_upconv test layout extract signoff results crossings midnode noise-check touchstone plots clean
 
 # Main job: the up-conversion bench at the typical corner
 upconv: $(PACKAGES) extract
 	signoff sim $(CONFIG) upconv --corner tt
+
+# The quadrature pair's up-conversion bench at the typical corner
+iq_upconv: $(PACKAGES) extract
+	signoff sim signoff/aldex_iq.toml iq_upconv --corner tt
 
 test: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
@@ -42,10 +46,14 @@ signoff: $(PACKAGES) extract
 
 results:
 	$(PYTHON) -m aldex.results README.md build/signoff/aldex build/signoff/aldex_core build/signoff/if_balun
+	$(PYTHON) -m aldex.iq_results README.md build/signoff/aldex_iq
 
 # Each block's shortest bench at the crossings of the ranges, once, outside CI
 crossings: $(PACKAGES) extract
-	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings
+	@status=0; \
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings || status=1; \
+	signoff sim benches/iq_crossings.toml divider --corner $(CROSSINGS) --out build/crossings_iq || status=1; \
+	exit $$status
 
 # The up-conversion gain with and without spirals at the core's middle nodes, outside CI.
 # Pinning f_lo keeps the band rows of upconv from adding runs at the band's ends.

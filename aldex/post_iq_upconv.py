@@ -13,8 +13,8 @@ F_IF = 10e6
 WINDOW = 100e-9  # one IF period, ending at the run's last point
 P_IN_DBM = -25.0
 
-# wrdata columns
-RFOUT, GATE_I, GATE_Q = range(3)
+# wrdata columns: RFOUT, the I and Q cores' gate differences, the on-chip supply
+COLUMNS = 4
 
 
 def quadrature(gate_i, gate_q, t_start, t_stop):
@@ -27,11 +27,11 @@ def quadrature(gate_i, gate_q, t_start, t_stop):
     return phase, 20 * math.log10(abs(phasor_q) / abs(phasor_i))
 
 
-def figures(rfout, gate_i, gate_q):
+def figures(rfout, gate_i, gate_q, supply):
     t_stop = rfout.time[-1]
     t_start = t_stop - WINDOW
     powers = tones.sideband_powers(rfout, F_LO, F_IF, t_start, t_stop)
-    lo2_dbm = tones.dbm_from_amplitude(tones.tone_amplitude(rfout, F_LO2, t_start, t_stop, whole=F_IF))
+    lo2_dbm = tones.dbm_from_amplitude(tones.tone_amplitude_hann(rfout, F_LO2, t_start, t_stop, whole=F_IF))
     phase, ratio = quadrature(gate_i, gate_q, t_start, t_stop)
     return {
         "gain_db": powers.usb_dbm - P_IN_DBM,
@@ -45,14 +45,14 @@ def figures(rfout, gate_i, gate_q):
         "swing_ratio_db": ratio,
         "lo_swing_i_v": tones.tone_amplitude(gate_i, F_LO, t_start, t_stop, whole=F_IF) / 2,
         "lo_swing_q_v": tones.tone_amplitude(gate_q, F_LO, t_start, t_stop, whole=F_IF) / 2,
+        "supply_lo2_uv": 1e6 * tones.tone_amplitude_hann(supply, F_LO2, t_start, t_stop, whole=F_IF),
     }
 
 
 def main():
     try:
         path = tones.run_file(WAVEFORM)
-        rfout, gate_i, gate_q = tones.read_wrdata_columns(path, 3)
-        values = figures(rfout, gate_i, gate_q)
+        values = figures(*tones.read_wrdata_columns(path, COLUMNS))
     except tones.WaveformError as error:
         print(f"post_iq_upconv: {error}", file=sys.stderr)
         return 1

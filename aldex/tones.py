@@ -173,6 +173,18 @@ def tone_phasor(waveform, frequency, t_start, t_stop, whole=None):
     return _phasor(samples, span, frequency, waveform.source)
 
 
+def tone_amplitude_hann(waveform, frequency, t_start, t_stop, whole=None):
+    """Peak amplitude of a weak tone that need not be coherent with the window.
+
+    A Hann window keeps the leakage of strong tones elsewhere under about -150 dB
+    here, where a rectangular one leaks about 1/(pi df T) of each. Read at the
+    tone's own frequency, the window costs it no scalloping.
+    """
+    samples, span = _window(waveform, t_start, t_stop, (whole or frequency,))
+    window = np.hanning(len(samples))
+    return abs(_phasor(samples * window, span, frequency, waveform.source)) * len(samples) / window.sum()
+
+
 def sideband_powers(waveform, f_lo, f_if, t_start, t_stop):
     """Upper sideband, lower sideband and LO tone in dBm into 50 ohm.
 

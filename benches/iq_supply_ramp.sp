@@ -41,9 +41,11 @@ IKICK 0 xdut.loip pulse(0 20u {ramp} 0.1n 0.1n 1n 1)
 .save v(rfout)
 
 * The circuit starts from 0 V everywhere, as a real supply ramp does. The step,
-* 1/(64 x 2.44 GHz), puts every window of whole LO periods on the grid.
+* 1/(64 x 2.44 GHz), puts every window of whole LO periods on the grid. The run
+* ends 0.86 us after VDD reaches 1.71 V, so a start-up past about 0.8 us fails the
+* post as unsettled rather than passing.
 .control
-tran 6.403688524590164p 600n 0 6.403688524590164p uic
+tran 6.403688524590164p 1u 0 6.403688524590164p uic
 linearize v(rfout)
 wrdata iq_supply_ramp.txt v(rfout)
 .endc

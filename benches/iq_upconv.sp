@@ -3,10 +3,11 @@ ALDEX quadrature pair up-conversion, I and Q at 10 MHz in quadrature, LO2 at 4.8
 .param pif=-25
 .param f_lo2=4.88e9
 .param plo2=0
-.param t_stop=150n
+.param plo2_used={plo2}
+.param t_stop=110n
 .param t_stop_used={t_stop}
 .param vif={2*sqrt(2*50*1e-3*pwr(10, pif/10))}
-.param vlo2={sqrt(200*1e-3*pwr(10, plo2/10))}
+.param vlo2={sqrt(200*1e-3*pwr(10, plo2_used/10))}
 .param t_step={100n/(10*ceil(3.2e-7*f_lo2))}
 .include ../spice/aldex_iq.spice
 
@@ -38,6 +39,13 @@ RLO2N lo2ns lo2n 50
 RLOAD rfout 0 50
 XDUT vdd 0 ifip ifin ifqp ifqn lo2p lo2n rfout ibias pd aldex_iq
 
+* DIVIDER START
+* With no mismatch the latches would sit balanced, because devices are silent in
+* transient. The master starts 10 mV off its balanced level and the slave balanced,
+* so the LO buffers' coupling MIMs charge to the outputs' mean and the window
+* sees no 23 ns drift of the quadrature.
+.ic v(xdut.loip)={vdd-0.245} v(xdut.loin)={vdd-0.255} v(xdut.loqp)={vdd-0.25} v(xdut.loqn)={vdd-0.25}
+
 * PROBES OF THE CORES' LOWER DEVICES
 .include probes.spice
 XPIA xdut.ifgip xdut.xcorei.ma probe_core_lower
@@ -49,7 +57,7 @@ XPQB xdut.ifgqn xdut.xcoreq.mb probe_core_lower
 XPQC xdut.ifgqp xdut.xcoreq.mc probe_core_lower
 XPQD xdut.ifgqn xdut.xcoreq.md probe_core_lower
 
-.save v(vdds) v(rfout) i(vdd)
+.save v(vdds) v(vdd) v(rfout) i(vdd)
 
 .tran {t_step} {t_stop_used} 0 {t_step}
 .save v(xdut.xcorei.lgp) v(xdut.xcorei.lgn) v(xdut.xcoreq.lgp) v(xdut.xcoreq.lgn)
@@ -107,9 +115,9 @@ echo "triode_i_mv = $&triode_i_mv"
 echo "triode_q_mv = $&triode_q_mv"
 
 * WAVEFORMS FOR THE TONE EXTRACTION, ON A GRID THAT HOLDS THE LAST IF PERIOD WHOLE
-linearize v(rfout) v(xdut.xcorei.lgp) v(xdut.xcorei.lgn) v(xdut.xcoreq.lgp) v(xdut.xcoreq.lgn)
+linearize v(rfout) v(vdd) v(xdut.xcorei.lgp) v(xdut.xcorei.lgn) v(xdut.xcoreq.lgp) v(xdut.xcoreq.lgn)
 let gate_i = v(xdut.xcorei.lgp) - v(xdut.xcorei.lgn)
 let gate_q = v(xdut.xcoreq.lgp) - v(xdut.xcoreq.lgn)
-wrdata iq_upconv.txt v(rfout) gate_i gate_q
+wrdata iq_upconv.txt v(rfout) gate_i gate_q v(vdd)
 .endc
 .end

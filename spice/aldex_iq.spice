@@ -19,7 +19,11 @@ XLOQ VDD VSS LOQP LOQN LOBQP LOBQN ILOQ lo_buffer
 XCOREQ PRIP PRIN IFGQP IFGQN LOBQP LOBQN VLOB VSS aldex_core
 
 * RF BUFFER
-XRF VDD VSS SECH VRFB RFD RFOUT IRF rf_buffer
+* The halved primary gives the secondary 3 dB more than the single mixer's, and the
+* buffer runs on half the single's reference (aldex_bias rf_units) to keep the pair
+* inside its power. Its drain de-Q is 0.9 kOhm rather than 390 ohm, which gives back
+* 1.2 to 1.5 dB for no current.
+XRF VDD VSS SECH VRFB RFD RFOUT IRF rf_buffer rdeq_length=14.4
 
 * LO TANK SPIRALS, 2 NH, Q 8 AT 2.44 GHZ
 LLOIP VDD LOLIP 2n

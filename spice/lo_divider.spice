@@ -10,8 +10,8 @@ XCREF TREF VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16  $ 0.5 pF, holds the tail ga
 XCCLK IREF VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 
 * CLOCK COUPLING
-XCCKP CKP GCKP sky130_fd_pr__cap_mim_m3_1 W=16 L=16  $ 0.5 pF against about 0.1 pF of two clock gates
-XCCKN CKN GCKN sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+XCCKP CKP GCKP sky130_fd_pr__cap_mim_m3_1 W=22 L=22  $ 1 pF against about 0.2 pF of two clock gates
+XCCKN CKN GCKN sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XRCKP GCKP IREF VSS sky130_fd_pr__res_high_po_0p35 L=20  $ 23 kOhm, high-pass corner near 14 MHz
 XRCKN GCKN IREF VSS sky130_fd_pr__res_high_po_0p35 L=20
 
@@ -20,8 +20,8 @@ XRCKN GCKN IREF VSS sky130_fd_pr__res_high_po_0p35 L=20
 * 4.45 GHz input-referred at ss_hot, under the top of the input range, so the
 * tails run six times IREF (1.15 mA at tt).
 XMTAILM TAILM TREF VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=180 nf=36 ad=26.1 as=27.55 pd=190.44 ps=201.02  $ six reference fingers
-XMCKTM TRACKM GCKP TAILM VSS sky130_fd_pr__nfet_01v8 L=0.15 W=30 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32  $ steers the whole tail at -6 dBm of LO2
-XMCKHM HOLDM GCKN TAILM VSS sky130_fd_pr__nfet_01v8 L=0.15 W=30 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XMCKTM TRACKM GCKP TAILM VSS sky130_fd_pr__nfet_01v8 L=0.15 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06  $ its offset moves the clock's crossings, so it is wide: 0.26 deg sigma of quadrature at ss_cold, -6 dBm
+XMCKHM HOLDM GCKN TAILM VSS sky130_fd_pr__nfet_01v8 L=0.15 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 XMTRMN IN QP TRACKM VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ the slave's inverted output, so the pair divides
 XMTRMP IP QN TRACKM VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ at 10 um the output reached half its swing
 XMHOMP IP IN HOLDM VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ loop gain above 1 on half the tail, so the divider free-runs
@@ -34,8 +34,8 @@ XRLMN VDD IN VSS sky130_fd_pr__res_high_po_5p73 L=5.03
 * master by a quarter of the output period, while the slave's direct output would
 * lag and put the wanted tone on the lower sideband.
 XMTAILS TAILS TREF VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=180 nf=36 ad=26.1 as=27.55 pd=190.44 ps=201.02
-XMCKTS TRACKS GCKN TAILS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=30 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XMCKHS HOLDS GCKP TAILS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=30 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XMCKTS TRACKS GCKN TAILS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+XMCKHS HOLDS GCKP TAILS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 XMTRSN QP IP TRACKS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XMTRSP QN IN TRACKS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XMHOSP QN QP HOLDS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74

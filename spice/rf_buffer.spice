@@ -1,4 +1,4 @@
-.subckt rf_buffer VDD VSS IN VRFB RFD RFOUT IREF
+.subckt rf_buffer VDD VSS IN VRFB RFD RFOUT IREF rdeq_length=5.6
 
 * GATE BIAS THROUGH THE SECONDARY
 XMREPLICA IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22  $ sixteen XMAMP fingers at its density, 1.1 mA at tt, so the replica's offset moves the gain by about 0.1 dB
@@ -17,7 +17,7 @@ XMAMP MIDDLE IN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=300 nf=60 ad=43.5 as=44
 XMCASCODE RFD CASCODE MIDDLE VSS sky130_fd_pr__nfet_01v8 L=0.15 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06  $ 12 fingers, 4.0 mA at tt and 4.8 mA at ff_cold
 
 * OUTPUT MATCH
-XRDEQ RFD VDD VSS sky130_fd_pr__res_high_po_5p73 L=5.6  $ 390 ohm, more gain than 270 ohm for the same current; K stays near 1.5 at ff_cold
+XRDEQ RFD VDD VSS sky130_fd_pr__res_high_po_5p73 L={rdeq_length}  $ 390 ohm at 5.6 um, more gain than 270 ohm for the same current; K stays near 1.5 at ff_cold
 XCSERIES RFD RFOUT sky130_fd_pr__cap_mim_m3_1 W=19.5 L=19.5  $ 0.77 pF, 200 ohm to 50 ohm, centred for the MIM corners
 XRBLEED RFOUT VSS VSS sky130_fd_pr__res_high_po_0p35 L=10  $ 11 kOhm DC path for RFOUT, 0.5 % of the load
 .ends rf_buffer

@@ -138,6 +138,48 @@ Voltage gain of each stage on the upper sideband at -25 dBm IF, from the upconv 
 | tt, input common mode 0.35 | 3.17 | 0.171 | 0.786 | 2.63 | 0.522 |
 <!-- stages:end -->
 
+## Quadrature pair (aldex_iq)
+
+The pair puts an I/Q baseband on the carrier with the lower sideband suppressed, as the transmitter of an 802.15.4 or BLE radio needs. Two paths, I and Q, each an if_balun and an aldex_core (the drawn ones, simulated extracted), drive one transformer whose primary is halved to 2 nH, so that the two cores with their own tuning MIMs keep the single mixer's resonance. The LO arrives at twice the carrier, and a static CML divide-by-2 (`spice/lo_divider.spice`) makes the I and Q LO: I is the master latch's output and Q the slave's inverted output, so the Q LO leads the I LO by 90 deg at the cores' upper gates. With I = cos and Q = sin at baseband the wanted tone lies on the upper sideband. Each balun, each LO buffer and the divider takes its own mirrored reference current (`spice/iq_bias.spice`). The RF buffer runs on half the single mixer's reference with a 0.9 kOhm drain de-Q, because the halved primary gives its gate 3 dB more signal and the pair must stay within 60 mW.
+
+```
+ IFIP o-->[ if_balun (I) ]====>[ aldex_core (I) ]==+
+ IFIN o-->                         ^^ LO I           +==[ XFMR, 2 nH primary ]==[ rf_buffer ]--o RFOUT 50R
+ IFQP o-->[ if_balun (Q) ]====>[ aldex_core (Q) ]==+
+ IFQN o-->                         ^^ LO Q
+ LO2P o-->[ lo_divider: CML master-slave /2 ]--I-->[ lo_buffer (I) ]--> core I upper gates
+ LO2N o-->                                    --Q-->[ lo_buffer (Q) ]--> core Q upper gates
+ IBIAS, PD -->[ aldex_bias + iq_bias: a mirrored current for each balun, LO buffer and the divider ]
+```
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.71 to 1.89 V |
+| IFIP, IFIN, IFQP, IFQN | input | I and Q baseband, each pair as IFP and IFN of the single mixer (50 ohm each, DC-coupled, common mode 0.25 to 0.35 V) |
+| LO2P, LO2N | input | twice the carrier, 4.82 to 4.947 GHz, 0 dBm from 100 ohm differential, AC-coupled on chip |
+| RFOUT | output | single-ended 50 ohm, AC-coupled |
+| IBIAS | input | 50 uA sourced into the pin |
+| PD | input | power-down, active high; keep it high until LO2 is present, because the divider free-runs without it |
+
+The pair's benches feed VDD through a 1 nH, 0.1 ohm bond wire onto the on-chip net, which carries 100 pF of MIM decoupling shared by every block. Its configuration is `signoff/aldex_iq.toml`. The gain is the wanted sideband at RFOUT over the available power of one baseband input, each input at -25 dBm and 10 MHz in quadrature, LO2 at 0 dBm.
+
+### Pair results
+
+Figures at each corner from the pair's up-conversion and divider benches (core and balun extracted, other blocks schematic). Gain, suppression, carrier and LO2 cover both input common modes and LO2 at 4.82, 4.88 and 4.947 GHz; the power is at 4.88 GHz.
+
+<!-- iq_corners:begin -->
+<!-- iq_corners:end -->
+
+Under fixed-seed mismatch, LO2 at -6 dBm, 0.30 V:
+
+<!-- iq_mismatch:begin -->
+<!-- iq_mismatch:end -->
+
+Every row of the pair's configuration:
+
+<!-- iq_results:begin -->
+<!-- iq_results:end -->
+
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice and the SKY130 kit under `$PDK_ROOT`, and Python 3.11 with the packages in `requirements.txt`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -145,12 +187,13 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 | Command | What it does |
 |---|---|
 | `make upconv` | the up-conversion bench at the typical corner; prints the conversion gain (`gain_db`) and the supply power (`power_mw`) |
+| `make iq_upconv` | the quadrature pair's up-conversion bench at the typical corner; prints the wanted sideband's gain, the sideband suppression, the carrier and LO2 levels, the quadrature phase and the power |
 | `make test` | the tests of the measurement code (`python3 -m pytest -q tests`) |
 | `make layout` | builds the drawn blocks from their Magic scripts under `build/layout` |
 | `make extract` | the layouts, then each drawn block's netlist from `signoff extract` with each device's fingers joined, under `build/merged`, as the whole circuit simulates them |
 | `make signoff` | the layouts and joined netlists, then a whole sign-off run of every configuration in `signoff/` |
-| `make results` | rewrites the tables above from the last whole runs |
-| `make crossings` | each block's shortest benches at the crossings of the ranges beyond the sign-off corners, once, outside CI (`benches/crossings.toml`) |
+| `make results` | rewrites the tables above from the last whole runs, the pair's included |
+| `make crossings` | each block's shortest benches, and the pair's divider bench, at the crossings of the ranges beyond the sign-off corners, once, outside CI (`benches/crossings.toml`, `benches/iq_crossings.toml`) |
 | `make midnode` | the up-conversion gain with and without spirals at the core's middle nodes, at tt, ss_hot and ff_cold, outside CI (`benches/midnode.toml`) |
 | `make noise-check` | a seeded transient of the core under its LO at tt, whose noise near the LO checks the model's frozen-phase estimate, outside CI (`benches/noise_check.toml`) |
 | `make touchstone` | Touchstone files of the IF input and RF output match at every sign-off corner, under `build/touchstone`, outside CI (`benches/sparams.toml`) |
@@ -164,7 +207,7 @@ The datasheet, `doc/datasheet.rst`, gives every row with its source, the model's
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a block, and the top level `aldex.spice` with the spirals, the transformer and the wire loads |
+| spice/ | one subcircuit a block, and the top levels `aldex.spice` and `aldex_iq.spice` with the spirals, the transformers, the decoupling and the wire loads |
 | layout/ | one Magic script for each drawn block (aldex_core, if_balun) |
 | benches/ | ngspice decks, one a bench |
 | aldex/ | tone extraction, the compression fit, the benches' post scripts, the behavioural model and its bench, the finger joining of extracted netlists, and the scripts of the results, plots and Touchstone files |
