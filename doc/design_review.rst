@@ -177,3 +177,45 @@ The single mixer as first signed off with its core and balun extracted was revie
      - XCT's bottom plate loaded OUTN 7 fF more than OUTP, the LO gates coupled unevenly to the IF and middle nodes (lgp to IFP 1.07 fF against lgn to IFP 0.14 fF), and 551 um2 of the balun's tail diffusion sat on a dummy whose bulk is the tail net.
      - XCT is two anti-parallel halves, the middle-node tracks are ordered so that exchanging cells A with D and B with C maps the wiring onto itself, and VSS tracks lie between the IF and LO tracks. The nominal LO at RFOUT fell from -54.0 to -69.5 dBm at tt (upconv on the layout change alone, notes). The balun's dummy is left as it is: the 551 um2 is a second copy of the tail net's diffusion written onto the dummy, and the real tail drains already carry the schematic's area.
      - lo_isolation, upconv's lo_leak_dbm
+
+Review of the quadrature pair's plan
+------------------------------------
+
+The plan for the quadrature pair was read by one reviewer before it was built, by hand and with no simulation. Each finding keeps its identifier. The figures are from ``signoff run signoff/aldex_iq.toml`` on commit f2cc0c5 (2026-12-21, core and balun extracted, the other blocks schematic) unless a line names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 30 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - Q1
+     - serious
+     - The I/Q gain-imbalance budget counted the baluns and cores only. The single mixer's split of its gain spread gives about 0.32 dB between two paths, and with 0.5 deg of phase sigma the worst of 16 samples sits near 28.5 dB against a 35 dB row.
+     - The budget is 0.07 dB a path from every block the path owns. Before the row was set, the pair's I/Q imbalance was split by block over 48 samples with mismatch in one block at a time (notes, "Quadrature pair"). The divider's clock pairs were doubled, which took its share of the quadrature sigma at ss_cold from 0.33 to 0.26 deg. The baluns' gain imbalance still dominates, and the worst of 16 samples at ss_cold with LO2 at -6 dBm is 34.2 dB against 35. The row is listed in signoff/pending with its three attempts, because the drawn balun is reused as the single mixer leaves it.
+     - sideband_suppression_mismatch (16 samples, ss_cold, 0.30 V, LO2 at -6 dBm), unmet; the split in the notes
+   * - Q2
+     - serious
+     - Benches run as the single mixer's would cost 118 to 237 CPU minutes against 40.
+     - Each bench's cost was taken from one timed run. The up-conversion bench runs 110 ns (10 ns of settling, then one IF period) for every row, because the divider starts balanced and the suppression reads 70.5 dB from a 10 ns start. Mismatch runs at one corner and one common mode, the supply ramp is 150 ns long and runs at its slowest corner only, power-down runs 40 ns, and the divider has its own short bench.
+     - the pair configuration's CPU time in the notes ("Quadrature pair", 27.6 CPU minutes in the working tree of f2cc0c5) and in the closing run
+   * - Q3
+     - moderate
+     - With the slave's direct output as Q the wanted tone falls on the lower sideband, and the obvious repair is the planted fault's crossing.
+     - Q is the slave's inverted output, so the Q LO leads the I LO. The phase rows are signed, and sideband_suppression_db is upper over lower, so it turns negative when the sidebands swap.
+     - quadrature_phase (90.012 to 90.021 deg), divider_phase_low and divider_phase_high (90.025 to 90.073 deg), sideband_suppression (least 61.9 dB); the planted fault tests/faults/divider_q_crossed.patch fails sideband_suppression_tt
+   * - Q4
+     - moderate
+     - The self-oscillation criterion was ambiguous by a factor of 2 and cannot hold inside a 6 % band against the resistor corners.
+     - The free-running frequency is input-referred and must lie above 5.2 GHz at every corner. The range rows are the real test. PD must stay high until LO2 is present, as the README's port table says.
+     - divider_free_run (least 5.92 GHz, ss_hot), divider_ratio_low and divider_ratio_high (2.0000 at 4.6 and 5.2 GHz, -6 and +3 dBm, every corner); ``make crossings`` for the crossings (notes)
+   * - Q5
+     - moderate
+     - With an ideal supply the LO2 row passes by construction.
+     - Every pair bench feeds VDD through a 1 nH, 0.1 ohm bond wire onto the on-chip net with 100 pF of MIM decoupling (in spice/aldex_iq.spice). Without mismatch the pair's symmetry still holds LO2 at RFOUT near -110 dBm, so LO2 is also judged under mismatch, where it reads 42.5 dB under the wanted sideband at worst.
+     - iq_lo2 (least 84.5 dB), iq_lo2_mismatch (least 42.5 dB)
+
+One case was met in building the pair rather than in the review. The plan's carrier row under mismatch asks for the carrier 30 dB under the wanted sideband, but the single mixer's LO-to-RF isolation is measured from the 0 dBm LO input, and its worst sample (27.9 dB) puts the carrier about 3 dB under the single's own sideband at -25 dBm. The pair's two paths gain only about 3 dB on that. The worst of 16 samples reads 15.8 dB, and the core's and the balun's offsets, each alone, keep it under 25 dB (notes, "Quadrature pair"). The row iq_carrier_mismatch is listed in signoff/pending with its records.

@@ -293,6 +293,30 @@ Behavioural model
   The balun dominates at ff_cold and ss_cold, the core (through its noise already at RF, mostly the 650 ohm de-Q resistor and the devices' channels) at ss_hot, and the two share tt within 0.8 dB. The IF source lies 14 to 15 dB under the balun. The bench's CPU time at tt, both common modes, -j 1, run side by side with the commit before it so that both saw the same load: 163.3 s against 160.1 s (`/usr/bin/time -v`); the frozen-phase deck takes about 0.5 s of each run.
 - **The seeded transient agrees with the frozen phases.** `make noise-check` (`signoff sim benches/noise_check.toml noise_check --corner tt --at if_cm=0.25 -j 1`, commit 343565e, 2026-12-21, core and balun extracted; 5.5 min wall, its two transients side by side) injects across each core transistor's channel a current sized from .noise at the frozen phases (the device's density at the output over the transfer that a 1 GOhm probe across its channel sees there), modulated over the LO period as the phases give it, at 100 times the device's noise power, from trrandom sources under the run's fixed seed (benches/noise_check.sp, aldex/noise_check.py). It reads RFOUT's density 6 to 30 MHz either side of the LO by Welch's method. With sources below 300 MHz only, white and flicker parts each at their 10 MHz density, the transient gives -160.83 dBm/Hz against -160.33 estimated (``|H_1|^2`` of each modulation), -0.50 dB. With white sources in a band about 2 LO it gives -168.52 against -168.46 (``|H_1|^2 + |H_3|^2``, from the bands at 2 LO + f and 2 LO - f), -0.06 dB: the white noise at 2 LO + f folds to LO + f as the estimate has it, which doubles the white part against the band at f alone. The two runs cover 98 % of the model's converted figure for these devices, -159.63 dBm/Hz (the bench's noise_core_converted_dbm_hz), and read 0.44 dB under it together. The reading's own spread is about 0.5 dB: the same check with seed 2 in the header (scratch, same commit) gave +0.47 and -0.77 dB.
 
+Quadrature pair
+---------------
+
+The pair was built from the single mixer's blocks as the previous issue left them, with a new divider (lo_divider), the extra bias mirrors (iq_bias) and its own top level. The runs below are ``signoff sim signoff/aldex_iq.toml BENCH --corner CORNER`` on 2026-12-21 on the working tree of the commit named, core and balun extracted and joined, the other blocks schematic, unless a line says scratch. The figures of the pair's own run are from ``signoff run signoff/aldex_iq.toml`` on f2cc0c5.
+
+- **Over the power with the single mixer's RF buffer.** The first top level, with the divider replaced by ideal quadrature sources (scratch), drew 59.1 mW at tt and gave +2.2 dB. The divider adds about 4.2 mW (2.3 mA), so the pair came to about 63 mW against 60. The RF buffer's reference was halved (aldex_bias takes the number of reference units as a parameter, 8 in the pair and 16 in the single mixer): 59.25 mW at tt with the divider (c2d6935 and later), but the gain at ss_hot, LO2 4.947 GHz, 0.25 V fell to -5.71 dB. Nine and ten units gave 59.8 and 60.35 mW at tt and -5.01 and -4.40 dB at ss_hot (scratch copies). The fix was the RF buffer's drain de-Q, 0.9 kOhm in the pair (rdeq_length 14.4 um) instead of 390 ohm: +1.5 dB at tt and +1.15 dB at that ss_hot point for no current. Its stability was shown again on the pair's transformer (iq_rf_k, least K 1.43 at ff_cold). The output return loss in band is then at least 5.9 dB (ss_hot), against 10.8 dB for the single mixer; no limit applies.
+- **The window drifted with a latched start.** With the divider started fully latched by ``.ic``, the slave latched at the operating point, and its 0.2 V charged the Q LO buffer's coupling MIMs, which decay over about 23 ns, so the quadrature read 87.5 to 89.7 deg (divider bench). The master now starts 10 mV off its balanced level and the slave balanced. A 250 ns run at tt (scratch, 0.30 V) then read 70.5 dB of suppression from a window starting at 10 ns and 71 to 82 dB from 20 to 50 ns, with the gain within 0.01 dB of the 150 ns window's, so every up-conversion run is 110 ns long.
+- **LO2 at the band's top leaked from the wanted sideband.** At 4.947 GHz the 100 ns window holds no whole number of LO2 periods, and the rectangular window leaked the wanted sideband into the LO2 bin at -59 dB (lo2_dbm -84.5 against -154 at 4.88 GHz). LO2 and the supply tone are read through a Hann window at their own frequency (tones.tone_amplitude_hann, with a test).
+- **Divider design.** The first cut (10 um track and hold pairs, 20 um clock pairs, 400 ohm loads, 1 mA tails) gave only 0.18 V differential peak at 4.6 GHz and 0.03 to 0.04 V at the core gates, because the small pairs settled part-switched. With 20 um track and hold pairs and 30 um clock pairs the swing rose to 0.35 to 0.43 V. The hold pairs' loop gain on half the tail was also below 1 at first, so the divider did not free-run. At 1 mA a tail and 500 ohm the free-running frequency was 4.45 GHz at ss_hot and 4.56 GHz at ss_cold, input-referred, under the band's top; the tails now run six times IREF (1.15 mA at tt) into 420 ohm. The divider draws 2.3 mA at tt against the plan's 2 mA.
+- **The divider's share of the quadrature.** Mismatch in the divider alone, 8 samples at ss_cold, 0.30 V, LO2 at -6 dBm (scratch copies with the kit's mismatch switched off in every other block) gave 0.33 deg of quadrature sigma. Clock pairs of 60 um and 1 pF coupling MIMs gave 0.26 deg on the same draws, 120 um gave 0.28 deg and 40 um track pairs with them 0.29 deg, with the swing at ss_cold down to 0.27 V. The loads were then split into two parallel strips each, because the kit gives the contact heads most of a strip's mismatch; that moved every later mismatch draw and read 0.42 deg on 8 samples, and the free-running frequency at ss_hot fell to 5.47 GHz, so it was undone. The 60 um clock pairs are kept: the divider free-runs at 5.92 GHz or more and divides at every corner.
+- **Power-down and start-up.** With PD high the pair draws 0.08 to 0.31 uA (iq_power_down, every corner). From VDD reaching 1.71 V on a 150 ns ramp it starts in 353 ns at tt, 407 at ss_cold, 330 at ss_hot and 385 at ff_cold (scratch run of the committed bench at every corner, 1 us), so iq_supply_startup runs at ss_cold only. A 600 ns run was too short for ss_cold, and its post script refused it as unsettled. The divider's latches would stay balanced through the ramp in a run with no mismatch, so the bench injects a 20 uA, 1 ns pulse into the master's output at the ramp's end.
+- **Crossings.** The divider bench of ``make crossings`` (``signoff sim benches/iq_crossings.toml divider``, f2cc0c5's circuit, 2026-12-21, build/crossings_iq) divided by exactly 2 at 4.6 and 5.2 GHz, -6 and +3 dBm, at all four crossings. The least swing was 0.314 V (ff, -40 C, 1.89 V, passives high), the least gate swing 0.081 V (ss, -40 C, passives low), the quadrature 90.036 to 90.077 deg, and the free-running frequency at least 6.74 GHz. The divider drew 1.71 to 2.99 mA.
+
+Mismatch rows of the pair (three attempts)
+------------------------------------------
+
+The mismatch rows run 16 fixed-seed samples at ss_cold, 0.30 V, LO2 at -6 dBm, where the divider has the least swing and the slowest edges. Runs with ``--samples`` on the working tree named.
+
+- **Attempt 1, as first built** (clock pairs 30 um, 0.5 pF coupling; after c2d6935). The worst sideband suppression of 16 samples was 34.03 dB, the worst carrier 15.8 dB, and the quadrature sigma 0.48 deg. At tt the same 16 draws gave 37.0 dB and 14.5 dB.
+- **Attempt 2, clock pairs 60 um with 1 pF** (fb1235e, the pair's run of f2cc0c5). 34.22 dB and 15.8 dB, quadrature sigma 0.40 deg, on the same draws.
+- **Attempt 3, loads in two strips as well** (scratch). 26.7 dB and 13.5 dB. The added strips moved every later draw, so the samples are not those of the other attempts; the worst sample had 0.2 deg of LO quadrature error and only 0.06 dB of LO swing ratio, so its 26.7 dB came from the IF path. It was undone.
+- **A carrier attempt with less LO swing.** Six reference units in each LO buffer in place of eight (scratch) took the LO swing at ss_cold from 0.110 to 0.086 V and the gain by -2.2 dB, and the carrier over the first 8 samples read 15.8 to 32.0 dB against 15.8 to 31.7 dB. The carrier follows the offsets and not the LO swing.
+- **Where the carrier comes from.** With mismatch in the core alone, 2 samples at tt, the carrier was 19.2 to 22.9 dB under the wanted sideband, and with the balun alone 24.0 to 24.9 dB. Each IF path's gates carry about 3 mV of offset against 53 mV of signal. The single mixer's isolation is read from the 0 dBm LO input, and its worst sample of 27.9 dB puts its carrier about 3 dB under its own sideband, so the pair's 30 dB would need offsets about five times smaller, or a trim, in the core and balun that the pair reuses. The row is listed as unmet.
+
 Choices that differ from the plan
 ---------------------------------
 
