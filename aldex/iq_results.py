@@ -2,7 +2,7 @@ import re
 import sys
 from pathlib import Path
 
-from aldex.results import replace_block, results_table, run_figures, spec_run
+from aldex.results import DATASHEET, replace_block, results_table, run_figures, spec_run
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 SAMPLE = re.compile(r"_sample_\d+$")
@@ -52,6 +52,11 @@ def least(runs, figure, digits=1):
     return f"{min(values):.{digits}f}"
 
 
+def ratio_span(dividers):
+    low, high = min(values_of(dividers, "ratio_min")), max(values_of(dividers, "ratio_max"))
+    return f"{low:.4f}" if f"{low:.4f}" == f"{high:.4f}" else f"{low:.4f} to {high:.4f}"
+
+
 def corner_table(run_folder):
     upconv = bench_figures(run_folder, "iq_upconv")
     divider = bench_figures(run_folder, "divider")
@@ -67,7 +72,7 @@ def corner_table(run_folder):
         lines.append(
             f"| {corner} | {span(runs, 'gain_db')} | {least(runs, 'sideband_suppression_db')} "
             f"| {least(runs, 'carrier_dbc')} | {least(runs, 'lo2_dbc')} | {span(runs, 'phase_deg', 3)} "
-            f"| {span(dividers, 'ratio_min', 4)} to {span(dividers, 'ratio_max', 4)} "
+            f"| {ratio_span(dividers)} "
             f"| {least(dividers, 'free_run_ghz', 2)} | {span(centre, 'power_mw', 1)} |")
     return "\n".join(lines)
 
@@ -93,11 +98,29 @@ def main(argv):
     if len(argv) != 3:
         raise SystemExit("usage: python3 -m aldex.iq_results README PAIR_RUN_FOLDER")
     readme, run_folder = Path(argv[1]), Path(argv[2])
+    run = spec_run(run_folder)
     text = readme.read_text()
-    text = replace_block(text, "iq_results", results_table(spec_run(run_folder)))
-    text = replace_block(text, "iq_corners", corner_table(run_folder))
+    text = replace_block(text, "iq_results", results_table(run))
+    text = replace_block(text, "iq_corners", f"{run[0]}\n\n{corner_table(run_folder)}")
     text = replace_block(text, "iq_mismatch", mismatch_table(run_folder))
     readme.write_text(text)
+
+    # The datasheet takes the same tables in RST
+    sheet = DATASHEET.read_text()
+    sheet = replace_block(sheet, "iq_corners", run[0].replace("`", "``") + "\n\n" + rst_table(corner_table(run_folder)),
+                          rst=True)
+    sheet = replace_block(sheet, "iq_mismatch", rst_table(mismatch_table(run_folder)), rst=True)
+    DATASHEET.write_text(sheet)
+
+
+def rst_table(markdown):
+    """A Markdown table as an RST list table."""
+    rows = [[cell.strip() for cell in line.strip().strip("|").split("|")] for line in markdown.splitlines()]
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [rows[0]] + rows[2:]:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines)
 
 
 if __name__ == "__main__":

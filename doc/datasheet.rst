@@ -608,6 +608,106 @@ IF input return loss was at least 17.6 dB from 100 kHz to 50 MHz (ff at -40 C, 0
 2.4835 GHz). The RF buffer's 390 ohm load, raised from 270 ohm for gain at the slow hot corner,
 moved S22 from -14.3 dB. No limit of the specification applies to S22.
 
+Quadrature pair (aldex_iq)
+--------------------------
+
+The pair (``spice/aldex_iq.spice``) puts an I/Q baseband on the carrier with the lower sideband
+suppressed. Two paths, each a balun and a drawn core, share a transformer whose primary is halved
+to 2 nH, one RF buffer and a static CML divide-by-2 that takes LO2 at twice the carrier (4.82 to
+4.947 GHz, 0 dBm from 100 ohm differential). I is the master latch's output and Q the slave's
+inverted output, so that the Q LO leads the I LO by 90 deg and I = cos, Q = sin at baseband puts
+the wanted tone on the upper sideband. The RF buffer runs on half the single mixer's reference
+with a 0.9 kOhm drain de-Q. Its ports and block diagram are in the README. The pair's benches
+feed VDD through a 1 nH, 0.1 ohm bond wire onto an on-chip net with 100 pF of MIM decoupling.
+
+The figures below are made by ``make results`` from the last whole run of ``signoff/aldex_iq.toml``
+(core and balun extracted, other blocks schematic). Gain, suppression, carrier and LO2 cover both
+input common modes and LO2 at 4.82, 4.88 and 4.947 GHz at 0 dBm; the power is at 4.88 GHz.
+
+.. iq_corners:begin
+
+From ``signoff run signoff/aldex_iq.toml`` (signoff 1.6c, 2026-12-21 12:32 UTC) in a checkout of commit 5842bd1, verdict FAIL; signoff labels the rows schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+     - Sideband suppression (dB)
+     - Carrier (dBc)
+     - LO2 (dBc)
+     - Q minus I (deg)
+     - Divides 4.6 to 5.2 GHz, -6 and +3 dBm (ratio)
+     - Free-running, input-referred (GHz)
+     - Power (mW)
+   * - tt
+     - -0.31 to 0.86
+     - 66.2
+     - 51.3
+     - 84.2
+     - 90.016 to 90.038
+     - 2.0000
+     - 7.01
+     - 59.2 to 59.4
+   * - ss_cold
+     - -0.72 to 0.10
+     - 61.9
+     - 49.8
+     - 86.4
+     - 89.969 to 90.021
+     - 2.0000
+     - 6.12
+     - 48.9 to 49.3
+   * - ss_hot
+     - -4.55 to -3.71
+     - 66.3
+     - 47.6
+     - 85.7
+     - 89.957 to 90.012
+     - 2.0000
+     - 5.92
+     - 53.0 to 53.2
+   * - ff_cold
+     - 5.03 to 6.92
+     - 61.1
+     - 53.5
+     - 84.5
+     - 90.016 to 90.073
+     - 2.0000
+     - 8.77
+     - 66.2 to 66.4
+
+.. iq_corners:end
+
+Under fixed-seed mismatch (16 samples, LO2 at -6 dBm, 0.30 V) the sideband suppression and the
+carrier miss the pair's rows of 35 and 30 dB. Both are listed in ``signoff/pending`` with their
+records. The carrier follows the IF gates' offsets in the reused core and balun, and no trim is
+provided.
+
+.. iq_mismatch:begin
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples
+     - Least sideband suppression (dB)
+     - Least carrier (dBc)
+     - Least LO2 (dBc)
+     - Q minus I (deg)
+     - I/Q LO swing ratio (dB)
+     - Gain (dB)
+   * - ss_cold
+     - 16
+     - 34.2
+     - 15.8
+     - 42.5
+     - 89.281 to 90.859
+     - -0.083 to 0.123
+     - -0.59 to 0.16
+
+.. iq_mismatch:end
+
 Layout
 ------
 

@@ -60,3 +60,8 @@ def test_a_missing_figure_fails(pair_run):
     (pair_run / "spec" / "iq_upconv" / "tt_if_cm_0.25" / "post.log").write_text("gain_db = 0.1\n")
     with pytest.raises(SystemExit, match="sideband_suppression_db"):
         iq_results.corner_table(pair_run)
+
+
+def test_rst_table_keeps_every_cell():
+    table = iq_results.rst_table("| A | B |\n|---|---|\n| 1 | 2 to 3 |")
+    assert table.splitlines()[3:] == ["   * - A", "     - B", "   * - 1", "     - 2 to 3"]

@@ -168,16 +168,56 @@ The pair's benches feed VDD through a 1 nH, 0.1 ohm bond wire onto the on-chip n
 Figures at each corner from the pair's up-conversion and divider benches (core and balun extracted, other blocks schematic). Gain, suppression, carrier and LO2 cover both input common modes and LO2 at 4.82, 4.88 and 4.947 GHz; the power is at 4.88 GHz.
 
 <!-- iq_corners:begin -->
+From `signoff run signoff/aldex_iq.toml` (signoff 1.6c, 2026-12-21 12:32 UTC) in a checkout of commit 5842bd1, verdict FAIL; signoff labels the rows schematic.
+
+| Corner | Gain (dB) | Sideband suppression (dB) | Carrier (dBc) | LO2 (dBc) | Q minus I (deg) | Divides 4.6 to 5.2 GHz, -6 and +3 dBm (ratio) | Free-running, input-referred (GHz) | Power (mW) |
+|---|---|---|---|---|---|---|---|---|
+| tt | -0.31 to 0.86 | 66.2 | 51.3 | 84.2 | 90.016 to 90.038 | 2.0000 | 7.01 | 59.2 to 59.4 |
+| ss_cold | -0.72 to 0.10 | 61.9 | 49.8 | 86.4 | 89.969 to 90.021 | 2.0000 | 6.12 | 48.9 to 49.3 |
+| ss_hot | -4.55 to -3.71 | 66.3 | 47.6 | 85.7 | 89.957 to 90.012 | 2.0000 | 5.92 | 53.0 to 53.2 |
+| ff_cold | 5.03 to 6.92 | 61.1 | 53.5 | 84.5 | 90.016 to 90.073 | 2.0000 | 8.77 | 66.2 to 66.4 |
 <!-- iq_corners:end -->
 
 Under fixed-seed mismatch, LO2 at -6 dBm, 0.30 V:
 
 <!-- iq_mismatch:begin -->
+| Corner | Samples | Least sideband suppression (dB) | Least carrier (dBc) | Least LO2 (dBc) | Q minus I (deg) | I/Q LO swing ratio (dB) | Gain (dB) |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 16 | 34.2 | 15.8 | 42.5 | 89.281 to 90.859 | -0.083 to 0.123 | -0.59 to 0.16 |
 <!-- iq_mismatch:end -->
 
 Every row of the pair's configuration:
 
 <!-- iq_results:begin -->
+From `signoff run signoff/aldex_iq.toml` (signoff 1.6c, 2026-12-21 12:32 UTC) in a checkout of commit 5842bd1, verdict FAIL; signoff labels the rows schematic. The Netlists column names the blocks that each row's bench simulated from their extracted layout; every other block is its schematic.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
+|---|---|---|---|---|---|---|---|---|
+| Quadrature pair up-converts, typical, input common mode 0.30 V: wanted sideband over one baseband input's available power (transistors) | at least -6 | 0.4163 | dB | tt | 0.4163 | 0.4163 | met on the schematic | aldex_core, if_balun extracted |
+| Quadrature pair conversion gain, wanted sideband, I and Q at -25 dBm and 10 MHz in quadrature, LO2 at 4.88 GHz and 0 dBm (transistors) | at least -6 | -3.9598 | dB | ss_hot if_cm=0.25 | -3.9598 | 6.0752 | met on the schematic | aldex_core, if_balun extracted |
+| Pair conversion gain, wanted sideband, LO2 at 4.82 and 4.947 GHz (transistors) | at least -6 | -4.5508 | dB | ss_hot f_lo2=4947000000.0 if_cm=0.25 | -4.5508 | 6.9228 | met on the schematic | aldex_core, if_balun extracted |
+| Wanted upper sideband over the lower one, no mismatch (transistors) | at least 40 | 61.886 | dB | ss_cold if_cm=0.35 | 61.886 | 76.691 | met on the schematic | aldex_core, if_balun extracted |
+| Wanted upper sideband over the lower one under fixed-seed mismatch, LO2 at -6 dBm, 0.30 V (transistors) | at least 35 | 34.219 | dB | ss_cold plo2=-6 sample 8 | 34.219 | 52.325 | missed on the schematic | aldex_core, if_balun extracted |
+| Carrier at RFOUT under the wanted sideband under fixed-seed mismatch, LO2 at -6 dBm, 0.30 V (transistors) | at least 30 | 15.837 | dB | ss_cold plo2=-6 sample 4 | 15.837 | 31.694 | missed on the schematic | aldex_core, if_balun extracted |
+| LO2 at RFOUT under the wanted sideband under fixed-seed mismatch, LO2 at -6 dBm, 0.30 V (transistors) | at least 30 | 42.484 | dB | ss_cold plo2=-6 sample 15 | 42.484 | 61.328 | met on the schematic | aldex_core, if_balun extracted |
+| Wanted upper sideband over the lower one, typical corner, 0.30 V (transistors) | at least 40 | 70.876 | dB | tt | 70.876 | 70.876 | met on the schematic | aldex_core, if_balun extracted |
+| Carrier at RFOUT under the wanted sideband, no mismatch (transistors) | at least 30 | 48.229 | dB | ss_hot if_cm=0.35 | 48.229 | 54.268 | met on the schematic | aldex_core, if_balun extracted |
+| LO2 (4.88 GHz) at RFOUT under the wanted sideband, supply through a 1 nH bond wire (transistors) | at least 30 | 84.488 | dB | ff_cold if_cm=0.35 | 84.488 | 90.631 | met on the schematic | aldex_core, if_balun extracted |
+| LO phase of Q minus I at the cores' upper gates, signed, fundamental, no mismatch (transistors) | at least 89.5, at most 90.5 | 90.021 | deg | ss_cold if_cm=0.35 | 90.012 | 90.021 | met on the schematic | aldex_core, if_balun extracted |
+| LO swing at the Q core's upper gates over the I core's, no mismatch (transistors) | at least -0.05, at most 0.05 | 0.001 | dB | ss_cold if_cm=0.25 | 0.0002 | 0.001 | met on the schematic | aldex_core, if_balun extracted |
+| I core's lower devices stay in triode over the LO cycle: least VDSAT minus VDS (transistors) | at least 0 | 106.53 | mV | ff_cold if_cm=0.35 | 106.53 | 233.59 | met on the schematic | aldex_core, if_balun extracted |
+| Q core's lower devices stay in triode over the LO cycle: least VDSAT minus VDS (transistors) | at least 0 | 106.55 | mV | ff_cold if_cm=0.35 | 106.55 | 233.56 | met on the schematic | aldex_core, if_balun extracted |
+| Pair supply power, typical corner, 0.30 V (transistors) | at most 60 | 59.302 | mW | tt | 59.302 | 59.302 | met on the schematic | aldex_core, if_balun extracted |
+| Pair supply current with PD high, baseband and LO2 applied (transistors) | at most 10 | 0.31165 | uA | ss_hot | 0.075661 | 0.31165 | met on the schematic | aldex_core, if_balun extracted |
+| Pair start-up from a 150 ns supply ramp, PD low, to the divided LO's output within 1 dB of its final level (transistors) | at most 1000 | 407.38 | ns | ss_cold | 407.38 | 407.38 | met on the schematic | aldex_core, if_balun extracted |
+| Pair RF buffer stability factor K with its load and the pair's transformer, least from 1 MHz to 10 GHz (transistors) | at least 1 | 1.4284 |  | ff_cold | 1.4284 | 4.4241 | met on the schematic | schematic |
+| LO divider division ratio, least of I and Q, LO2 at 4.6 and 5.2 GHz, -6 and +3 dBm (transistors) | at least 1.999 | 2 |  | tt | 2 | 2 | met on the schematic | aldex_core extracted |
+| LO divider division ratio, greatest of I and Q, LO2 at 4.6 and 5.2 GHz, -6 and +3 dBm (transistors) | at most 2.001 | 2 |  | ff_cold | 2 | 2 | met on the schematic | aldex_core extracted |
+| LO divider free-running frequency with no LO2, input-referred (twice the output's) (transistors) | at least 5.2 | 5.9248 | GHz | ss_hot | 5.9248 | 8.7665 | met on the schematic | aldex_core extracted |
+| Q LO minus I LO at the cores' upper gates, signed, least of the four driven cases (transistors) | at least 89.5 | 90.025 | deg | ss_hot | 90.025 | 90.061 | met on the schematic | aldex_core extracted |
+| Q LO minus I LO at the cores' upper gates, signed, greatest of the four driven cases (transistors) | at most 90.5 | 90.073 | deg | ff_cold | 90.053 | 90.073 | met on the schematic | aldex_core extracted |
+| LO divider output into the LO buffers, differential peak, least of I and Q and the four cases (transistors) | at least 0.28 | 0.3036 | V | ss_cold | 0.3036 | 0.4075 | met on the schematic | aldex_core extracted |
+| LO fundamental at the cores' upper gates, peak per side, least of the four gates and the four cases (transistors) | at least 0.075 | 0.0828 | V | ff_cold | 0.0828 | 0.1199 | met on the schematic | aldex_core extracted |
 <!-- iq_results:end -->
 
 ## Running it
