@@ -195,8 +195,8 @@ The plan for the quadrature pair was read by one reviewer before it was built, b
    * - Q1
      - serious
      - The I/Q gain-imbalance budget counted the baluns and cores only. The single mixer's split of its gain spread gives about 0.32 dB between two paths, and with 0.5 deg of phase sigma the worst of 16 samples sits near 28.5 dB against a 35 dB row.
-     - The budget is 0.07 dB a path from every block the path owns. Before the row was set, the pair's I/Q imbalance was split by block over 48 samples with mismatch in one block at a time (notes, "Quadrature pair"). The divider's clock pairs were doubled, which took its share of the quadrature sigma at ss_cold from 0.33 to 0.26 deg. The baluns' gain imbalance still dominates, and the worst of 16 samples at ss_cold with LO2 at -6 dBm is 34.2 dB against 35. The row is listed in signoff/pending with its three attempts, because the drawn balun is reused as the single mixer leaves it.
-     - sideband_suppression_mismatch (16 samples, ss_cold, 0.30 V, LO2 at -6 dBm), unmet; the split in the notes
+     - The budget is 0.07 dB a path from every block the path owns. The pair's I/Q imbalance was split by block over 48 samples with mismatch in one block at a time, at tt with LO2 at -6 dBm (notes, "Mismatch rows of the pair"). The baluns give 0.131 dB of the 0.151 dB I against Q (0.10 dB a path), the cores 0.073 dB, and the divider nearly all of the 0.29 deg of phase imbalance after its clock pairs were doubled (0.39 deg before). The worst of 16 samples at ss_cold is 34.2 dB against 35, and the row is listed in signoff/pending with its three attempts, because the drawn balun is reused as the single mixer leaves it.
+     - sideband_suppression_mismatch (16 samples, ss_cold, 0.30 V, LO2 at -6 dBm), unmet; the split in the notes, run alongside the row's first runs
    * - Q2
      - serious
      - Benches run as the single mixer's would cost 118 to 237 CPU minutes against 40.

@@ -311,6 +311,71 @@ Mismatch rows of the pair (three attempts)
 
 The mismatch rows run 16 fixed-seed samples at ss_cold, 0.30 V, LO2 at -6 dBm, where the divider has the least swing and the slowest edges. Runs with ``--samples`` on the working tree named.
 
+The pair's I/Q imbalance was split by block (review Q1). The split ran alongside the first mismatch runs below and was complete only after the rows had been written into signoff/aldex_iq.toml; it moved none of them. It took 48 fixed-seed samples (signoff's seeds 1 to 48) with the kit's mismatch switched off by a ``.param MC_MM_SWITCH=0`` inside every other block's subcircuit, at tt, 0.30 V, LO2 at 4.88 GHz and -6 dBm (scratch bench, 2026-12-21, working tree after c2d6935, about 3.4 CPU hours). The scratch deck drives I at 10 MHz and Q at 20 MHz, so that each path's complex gain from its source to RFOUT reads apart in one run, and the no-mismatch run's offset of the two frequencies (0.06 dB, 3.2 deg) is taken out. Sigmas are I against Q, good to about 10 %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch in
+     - Gain imbalance (dB)
+     - of it the balun's (dB)
+     - Phase imbalance (deg)
+     - LO quadrature at the gates (deg)
+     - Worst of 48, implied (dB)
+   * - divider, first cut (30 um clock pairs)
+     - 0.015
+     - 0
+     - 0.393
+     - 0.391
+     - 41.7
+   * - divider, 60 um clock pairs
+     - 0.014
+     - 0
+     - 0.292
+     - 0.290
+     - 44.0
+   * - LO buffers
+     - 0.033
+     - 0
+     - 0.075
+     - 0.074
+     - 47.8
+   * - cores (extracted)
+     - 0.073
+     - 0.000
+     - 0.037
+     - 0.008
+     - 39.6
+   * - baluns (extracted)
+     - 0.131
+     - 0.122
+     - 0.087
+     - 0.005
+     - 36.8
+   * - bias (aldex_bias and iq_bias)
+     - 0.037
+     - 0.028
+     - 0.029
+     - 0.010
+     - 45.9
+   * - RF buffer
+     - 0.001
+     - 0
+     - 0.003
+     - 0.000
+     - 73.6
+   * - every block (60 um clock pairs)
+     - 0.151
+     - 0.121
+     - 0.286
+     - 0.297
+     - 32.6
+
+- The blocks' root-sum-square is 0.159 dB and 0.317 deg against the all-block run's 0.151 dB and 0.286 deg, and sample by sample the single-block deltas add up to the all-block run's (the draws are the same for the same seed). The "worst of 48" is the suppression that each sample's gain and phase deltas give through the plan's formula, not a run of the sideband bench.
+- The gain budget of 0.07 dB a path, 0.1 dB I against Q, is missed by the baluns alone: 0.10 dB a path and 0.131 dB I against Q. The cores give 0.078 and 0.090 dB a path but only 0.073 dB I against Q, because their errors are partly shared. The bias and the RF buffer move both paths together.
+- The phase budget of 0.5 deg holds (0.29 deg), and the divider sets it. The LO buffers give 0.074 deg, not the plan's 0.35 deg: the kit's MIM mismatch is 4.7e-3 over the square root of the area in um2, about 0.02 % for the tanks' 21 by 21 um, not 0.16 %.
+- The first runs of the single blocks used the first-cut divider without mismatch, because the divider was changed during the study; the divider block was rerun on the new file, and the all-block run used it.
+
 - **Attempt 1, as first built** (clock pairs 30 um, 0.5 pF coupling; after c2d6935). The worst sideband suppression of 16 samples was 34.03 dB, the worst carrier 15.8 dB, and the quadrature sigma 0.48 deg. At tt the same 16 draws gave 37.0 dB and 14.5 dB.
 - **Attempt 2, clock pairs 60 um with 1 pF** (fb1235e, the pair's run of f2cc0c5). 34.22 dB and 15.8 dB, quadrature sigma 0.40 deg, on the same draws.
 - **Attempt 3, loads in two strips as well** (scratch). 26.7 dB and 13.5 dB. The added strips moved every later draw, so the samples are not those of the other attempts; the worst sample had 0.2 deg of LO quadrature error and only 0.06 dB of LO swing ratio, so its 26.7 dB came from the IF path. It was undone.
