@@ -2,6 +2,8 @@
 
 ALDEX is a double-balanced dual-gate direct up-conversion mixer for the transmitter of a low-power 2.4 GHz ISM radio, built on SKY130 with 1.8 V devices. It takes a single-ended, DC-coupled baseband signal (input common mode 0.25 to 0.35 V) and a 0 dBm differential LO at 2.44 GHz, and drives a single-ended 50 ohm RF output. Each of the core's four cells stacks two nfets: the lower device takes the IF and stays in triode, and the upper device takes the LO and sits in saturation, so the LO moves the lower device's drain and with it its transconductance.
 
+The quadrature pair aldex_iq, two such paths on one transformer with a divide-by-2 LO, is described after the single mixer's results and gain plan.
+
 ```
             +-------------+  IFGP/IFGN +----------+ PRIP/PRIN +-----------+
  IFP  o---->|  if_balun   |===========>| aldex_   |==[XFMR]==>| rf_buffer |--o RFOUT 50R
