@@ -86,8 +86,11 @@ touchstone: $(PACKAGES) extract
 # Datasheet figures from a whole run of signoff/aldex.toml; RUN_NAME goes in each footer
 PLOT_RUN ?= build/signoff/aldex
 
+IQ_PLOT_RUN ?= build/signoff/aldex_iq
+
 plots: $(PACKAGES)
 	$(PYTHON) -m aldex.plots $(PLOT_RUN) doc $(if $(RUN_NAME),--run-name "$(RUN_NAME)")
+	$(PYTHON) -m aldex.iq_plots $(IQ_PLOT_RUN) doc $(if $(RUN_NAME),--run-name "$(RUN_NAME)")
 
 clean:
 	rm -rf build

@@ -364,6 +364,20 @@ def plot_balun(run, out, blocks, run_name):
     return finish(figure, Path(out) / "balun_response.png", [source_note(blocks, "balun_ac")], run_name)
 
 
+def draw_spectrum(axes, frequency, power, floor, marks):
+    """Tones as lines from the floor, the named ones coloured and labelled with their power."""
+    axes.vlines(frequency / 1e9, floor, power, color="0.6", linewidth=1)
+    axes.plot(frequency / 1e9, power, marker=".", color="0.5", linestyle="none")
+    for f, (name, colour) in marks.items():
+        index = int(np.argmin(abs(frequency - f)))
+        axes.vlines(frequency[index] / 1e9, floor, power[index], color=colour, linewidth=2)
+        axes.annotate(f"{name}\n{power[index]:.1f}", (frequency[index] / 1e9, power[index]),
+                      xytext=(0, 4), textcoords="offset points", ha="center", fontsize=7, color=colour)
+    axes.set_ylim(floor, max(power) + 15)
+    axes.set_xlabel("Frequency (GHz)")
+    axes.set_ylabel("Power into 50 ohm (dBm)")
+
+
 def plot_spectrum(run, out, blocks, run_name):
     corner = "tt"
     path = run_folder(run, "upconv", f"{corner}_if_cm_{COMMON_MODE}") / "upconv.txt"
@@ -375,17 +389,7 @@ def plot_spectrum(run, out, blocks, run_name):
              F_LO - 2 * F_IF: ("LO-2IF", "tab:red"), F_LO + 2 * F_IF: ("LO+2IF", "tab:red")}
     figure = new_figure()
     axes = figure.subplots()
-    axes.vlines(frequency / 1e9, floor, power, color="0.6", linewidth=1)
-    axes.plot(frequency / 1e9, power, marker=".", color="0.5", linestyle="none")
-    for f, (name, colour) in marks.items():
-        index = int(np.argmin(abs(frequency - f)))
-        axes.vlines(frequency[index] / 1e9, floor, power[index], color=colour, linewidth=2)
-        axes.annotate(f"{name}\n{power[index]:.1f}", (frequency[index] / 1e9, power[index]),
-                      xytext=(0, 4), textcoords="offset points", ha="center", fontsize=7, color=colour)
-
-    axes.set_ylim(floor, max(power) + 15)
-    axes.set_xlabel("Frequency (GHz)")
-    axes.set_ylabel("Power into 50 ohm (dBm)")
+    draw_spectrum(axes, frequency, power, floor, marks)
     axes.set_title(f"RFOUT spectrum, {corner}, IF 10 MHz at {P_IN_DBM:g} dBm, LO 2.44 GHz, "
                    f"common mode {COMMON_MODE} V\n"
                    f"one IF period from {T_START * 1e9:g} ns, so 10 MHz bins", fontsize=10)
@@ -396,29 +400,33 @@ def plot_spectrum(run, out, blocks, run_name):
 PLOTS = (plot_gain_band, plot_compression, plot_lo_isolation, plot_balun, plot_spectrum)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m aldex.plots",
-                                     description="Datasheet figures from a run of signoff/aldex.toml")
+def command(name, description, plot_functions, argv=None):
+    """Parse the run, output folder and run name, then make each figure; 1 if any failed."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m aldex.{name}", description=description)
     parser.add_argument("run", type=Path, help="the run's folder, such as build/signoff/aldex")
     parser.add_argument("out", type=Path, help="folder for the PNG files")
     parser.add_argument("--run-name", help="names the run in each figure's footer, such as its commit")
     args = parser.parse_args(argv)
 
     if not (args.run / "spec").is_dir():
-        print(f"plots: {args.run} holds no spec folder of a signoff run", file=sys.stderr)
+        print(f"{name}: {args.run} holds no spec folder of a signoff run", file=sys.stderr)
         return 1
     blocks = extracted_blocks(args.run)
     args.out.mkdir(parents=True, exist_ok=True)
 
     # Every plot is tried, so one missing run does not hide the others' faults
     failed = False
-    for plot in PLOTS:
+    for plot in plot_functions:
         try:
             print(plot(args.run, args.out, blocks, args.run_name))
         except (PlotError, tones.WaveformError) as error:
-            print(f"plots: {plot.__name__}: {error}", file=sys.stderr)
+            print(f"{name}: {plot.__name__}: {error}", file=sys.stderr)
             failed = True
     return 1 if failed else 0
+
+
+def main(argv=None):
+    return command("plots", "Datasheet figures from a run of signoff/aldex.toml", PLOTS, argv)
 
 
 if __name__ == "__main__":

@@ -2,8 +2,6 @@
 
 ALDEX is a double-balanced dual-gate direct up-conversion mixer for the transmitter of a low-power 2.4 GHz ISM radio, built on SKY130 with 1.8 V devices. It takes a single-ended, DC-coupled baseband signal (input common mode 0.25 to 0.35 V) and a 0 dBm differential LO at 2.44 GHz, and drives a single-ended 50 ohm RF output. Each of the core's four cells stacks two nfets: the lower device takes the IF and stays in triode, and the upper device takes the LO and sits in saturation, so the LO moves the lower device's drain and with it its transconductance.
 
-The quadrature pair aldex_iq, two such paths on one transformer with a divide-by-2 LO, is described after the single mixer's results and gain plan.
-
 ```
             +-------------+  IFGP/IFGN +----------+ PRIP/PRIN +-----------+
  IFP  o---->|  if_balun   |===========>| aldex_   |==[XFMR]==>| rf_buffer |--o RFOUT 50R
@@ -16,6 +14,8 @@ The quadrature pair aldex_iq, two such paths on one transformer with a divide-by
  IBIAS o-->[ aldex_bias: mirrors, replica dual-gate cell, overdrive-tracking reference, PD ]
  PD    o-->       VIFB, VLOB, IBAL, ILO, IRF, PDH to every block
 ```
+
+The quadrature pair aldex_iq, two such paths on one transformer with a divide-by-2 LO, is described after the single mixer's results and gain plan.
 
 ## Results
 
@@ -188,6 +188,8 @@ Under fixed-seed mismatch, LO2 at -6 dBm, 0.30 V:
 | ss_cold | 16 | 34.2 | 15.8 | 42.5 | 89.281 to 90.859 | -0.083 to 0.123 | -0.59 to 0.16 |
 <!-- iq_mismatch:end -->
 
+![Pair spectrum and mismatch samples](doc/iq_pair.png)
+
 Every row of the pair's configuration:
 
 <!-- iq_results:begin -->
@@ -239,7 +241,7 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 | `make midnode` | the up-conversion gain with and without spirals at the core's middle nodes, at tt, ss_hot and ff_cold, outside CI (`benches/midnode.toml`) |
 | `make noise-check` | a seeded transient of the core under its LO at tt, whose noise near the LO checks the model's frozen-phase estimate, outside CI (`benches/noise_check.toml`) |
 | `make touchstone` | Touchstone files of the IF input and RF output match at every sign-off corner, under `build/touchstone`, outside CI (`benches/sparams.toml`) |
-| `make plots` | the datasheet's curves in `doc/` from a whole run (`PLOT_RUN`, by default `build/signoff/aldex`; `RUN_NAME` names it in each footer) |
+| `make plots` | the datasheet's curves in `doc/` from a whole run (`PLOT_RUN`, by default `build/signoff/aldex`, and `IQ_PLOT_RUN` for the pair, by default `build/signoff/aldex_iq`; `RUN_NAME` names it in each footer) |
 
 The datasheet, `doc/datasheet.rst`, gives every row with its source, the model's figures at each corner, the main curves, the middle-node inductor study and the matching. `make results` writes its tables from the same run as the tables above.
 
