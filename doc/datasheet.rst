@@ -100,7 +100,7 @@ The table is written by ``make results`` from this run:
 
 .. run:begin
 
-From ``signoff run signoff/aldex.toml`` (signoff 1.6c, 2026-12-21 10:20 UTC) in a checkout of commit 2cc401a, verdict PASS; signoff labels the rows schematic.
+From ``signoff run signoff/aldex.toml`` (signoff 1.6c, 2026-12-21 13:07 UTC) in a checkout of commit e678b42, verdict PASS; signoff labels the rows schematic.
 
 .. run:end
 
@@ -626,7 +626,7 @@ input common modes and LO2 at 4.82, 4.88 and 4.947 GHz at 0 dBm; the power is at
 
 .. iq_corners:begin
 
-From ``signoff run signoff/aldex_iq.toml`` (signoff 1.6c, 2026-12-21 12:32 UTC) in a checkout of commit 5842bd1, verdict FAIL; signoff labels the rows schematic.
+From ``signoff run signoff/aldex_iq.toml`` (signoff 1.6c, 2026-12-21 13:17 UTC) in a checkout of commit e678b42, verdict OPEN; signoff labels the rows schematic.
 
 .. list-table::
    :header-rows: 1

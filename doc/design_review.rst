@@ -201,7 +201,7 @@ The plan for the quadrature pair was read by one reviewer before it was built, b
      - serious
      - Benches run as the single mixer's would cost 118 to 237 CPU minutes against 40.
      - Each bench's cost was taken from one timed run. The up-conversion bench runs 110 ns (10 ns of settling, then one IF period) for every row, because the divider starts balanced and the suppression reads 70.5 dB from a 10 ns start. Mismatch runs at one corner and one common mode, the supply ramp is 150 ns long and runs at its slowest corner only, power-down runs 40 ns, and the divider has its own short bench.
-     - the pair configuration's CPU time in the notes ("Quadrature pair", 27.6 CPU minutes in the working tree of f2cc0c5) and in the closing run
+     - the pair configuration's CPU time from a clean clone in the notes ("Simulation speed"): 31.6 CPU minutes, 9 min 43 s wall on the 8 cores
    * - Q3
      - moderate
      - With the slave's direct output as Q the wanted tone falls on the lower sideband, and the obvious repair is the planted fault's crossing.

@@ -22,7 +22,7 @@ The quadrature pair aldex_iq, two such paths on one transformer with a divide-by
 The tables are made by `make results` from the last whole run of each configuration. `signoff/aldex.toml` holds every row of the whole circuit, with the drawn core and balun simulated from their extracted layouts and the other blocks from their schematics; `signoff/aldex_core.toml` and `signoff/if_balun.toml` check each drawn block (DRC, LVS and one row on that block extracted). Each table gives the worst figure of each row over the corners (tt; ss at 1.71 V and -40 C; ss at 1.71 V and 85 C; ff at 1.89 V and -40 C, the last three with the resistor and MIM corners), the input common modes and, for the rows with samples, 16 fixed-seed mismatch samples at each. signoff's Status column says "on the schematic" for every row of the whole circuit, because the bias block and the two buffers, which the specification does not draw, are schematics; the Netlists column, added by `make results` from each bench's run, names the drawn blocks that the row's bench simulated from their extracted layouts.
 
 <!-- results:begin -->
-From `signoff run signoff/aldex.toml` (signoff 1.6c, 2026-12-21 10:20 UTC) in a checkout of commit 2cc401a, verdict PASS; signoff labels the rows schematic. The Netlists column names the blocks that each row's bench simulated from their extracted layout; every other block is its schematic.
+From `signoff run signoff/aldex.toml` (signoff 1.6c, 2026-12-21 13:07 UTC) in a checkout of commit e678b42, verdict PASS; signoff labels the rows schematic. The Netlists column names the blocks that each row's bench simulated from their extracted layout; every other block is its schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
@@ -70,13 +70,13 @@ From `signoff run signoff/aldex.toml` (signoff 1.6c, 2026-12-21 10:20 UTC) in a 
 | From PD falling to the conversion gain within 1 dB of its final value (transistors) | at most 1000 | 440.98 | ns | ss_cold | 383.61 | 440.98 | met on the schematic | aldex_core, if_balun extracted |
 | From VDD reaching 1.71 V on a 1 us ramp, PD low, to the conversion gain within 1 dB of its final value (transistors) | at most 1000 | 103.43 | ns | ff_cold | 0 | 103.43 | met on the schematic | aldex_core, if_balun extracted |
 
-From `signoff run signoff/aldex_core.toml` (signoff 1.6c, 2026-12-21 10:22 UTC) in a checkout of commit 2cc401a, verdict PASS; signoff labels the rows layout. The Netlists column names the blocks that each row's bench simulated from their extracted layout; every other block is its schematic.
+From `signoff run signoff/aldex_core.toml` (signoff 1.6c, 2026-12-21 13:09 UTC) in a checkout of commit e678b42, verdict PASS; signoff labels the rows layout. The Netlists column names the blocks that each row's bench simulated from their extracted layout; every other block is its schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
 | Conversion gain, weaker sideband, 10 MHz IF at -25 dBm, LO 2.44 GHz at 0 dBm, with aldex_core extracted (transistors) | at least -6 | -2.9867 | dB | ss_hot if_cm=0.25 | -2.9867 | 4.5348 | met | aldex_core extracted |
 
-From `signoff run signoff/if_balun.toml` (signoff 1.6c, 2026-12-21 10:23 UTC) in a checkout of commit 2cc401a, verdict PASS; signoff labels the rows layout. The Netlists column names the blocks that each row's bench simulated from their extracted layout; every other block is its schematic.
+From `signoff run signoff/if_balun.toml` (signoff 1.6c, 2026-12-21 13:17 UTC) in a checkout of commit e678b42, verdict PASS; signoff labels the rows layout. The Netlists column names the blocks that each row's bench simulated from their extracted layout; every other block is its schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
@@ -170,7 +170,7 @@ The pair's benches feed VDD through a 1 nH, 0.1 ohm bond wire onto the on-chip n
 Figures at each corner from the pair's up-conversion and divider benches (core and balun extracted, other blocks schematic). Gain, suppression, carrier and LO2 cover both input common modes and LO2 at 4.82, 4.88 and 4.947 GHz; the power is at 4.88 GHz.
 
 <!-- iq_corners:begin -->
-From `signoff run signoff/aldex_iq.toml` (signoff 1.6c, 2026-12-21 12:32 UTC) in a checkout of commit 5842bd1, verdict FAIL; signoff labels the rows schematic.
+From `signoff run signoff/aldex_iq.toml` (signoff 1.6c, 2026-12-21 13:17 UTC) in a checkout of commit e678b42, verdict OPEN; signoff labels the rows schematic.
 
 | Corner | Gain (dB) | Sideband suppression (dB) | Carrier (dBc) | LO2 (dBc) | Q minus I (deg) | Divides 4.6 to 5.2 GHz, -6 and +3 dBm (ratio) | Free-running, input-referred (GHz) | Power (mW) |
 |---|---|---|---|---|---|---|---|---|
@@ -193,7 +193,7 @@ Under fixed-seed mismatch, LO2 at -6 dBm, 0.30 V:
 Every row of the pair's configuration:
 
 <!-- iq_results:begin -->
-From `signoff run signoff/aldex_iq.toml` (signoff 1.6c, 2026-12-21 12:32 UTC) in a checkout of commit 5842bd1, verdict FAIL; signoff labels the rows schematic. The Netlists column names the blocks that each row's bench simulated from their extracted layout; every other block is its schematic.
+From `signoff run signoff/aldex_iq.toml` (signoff 1.6c, 2026-12-21 13:17 UTC) in a checkout of commit e678b42, verdict OPEN; signoff labels the rows schematic. The Netlists column names the blocks that each row's bench simulated from their extracted layout; every other block is its schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
