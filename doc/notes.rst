@@ -233,7 +233,7 @@ One run of each transient bench at tt, 0.35 V, 2.44 GHz, timed with ``time`` aro
 
 The clean-clone CI run of 2cc401a (2026-12-21, ``CI=true bash .ci/run`` with an empty HOME, nothing else running), after the gain plan of the single mixer's second review, took 13 min 35 s wall and 80.1 min of CPU time (78.6 min user, 1.5 min system) on the 8 cores, every configuration and planted fault included. One run of each costly bench at ss_cold (``signoff sim``, one core, 2026-12-21, on 680b1cb's circuit) took about 32 s of CPU for upconv, 40 s for p1db, 81 s for the model bench, 161 s for supply_ramp and 100 s for power_down, and lo_leak took 11.7 s a sample over 48 samples.
 
-The clean-clone CI run of e678b42 (2026-12-21, ``CI=true bash .ci/run`` with an empty HOME, nothing else running), with the quadrature pair added, took 20 min 16 s wall and 99.4 min of CPU time (97.7 min user, 1.7 min system) on the 8 cores. Every configuration and planted fault is included. ``signoff run signoff/aldex_iq.toml`` alone in that clone, right after, took 9 min 43 s wall and 31.6 min of CPU (31.3 user, 0.3 system). One run of each of the pair's benches, from the timed runs before the rows were set: iq_upconv about 42 s of CPU at 110 ns, divider 20 to 26 s for its five cases, iq_supply_ramp about 290 s at 1 us, iq_power_down and iq_rf_k under 20 s.
+The clean-clone CI run of e678b42 (2026-12-21, ``CI=true bash .ci/run`` with an empty HOME, nothing else running), with the quadrature pair added, took 20 min 16 s wall and 99.4 min of CPU time (97.7 min user, 1.7 min system) on the 8 cores. Every configuration and planted fault is included. ``signoff run signoff/aldex_iq.toml`` alone in that clone, right after, took 9 min 43 s wall and 31.6 min of CPU (31.3 user, 0.3 system). One run of each of the pair's benches, from the timed runs before the rows were set: iq_upconv about 42 s of CPU at 110 ns, divider 20 to 26 s for its five cases, iq_supply_ramp about 290 s at 1 us, and iq_power_down about 17 s; iq_rf_k was not timed alone.
 
 Benches
 -------
