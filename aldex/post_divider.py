@@ -1,10 +1,9 @@
-import cmath
-import math
 import sys
 
 import numpy as np
 
 from aldex import tones
+from aldex.tones import phase_difference_deg
 
 T_START = 10e-9
 T_STOP = 20e-9
@@ -51,14 +50,6 @@ def half_swing(waveform, t_start, t_stop):
     if len(value) < 2:
         raise tones.WaveformError(f"{waveform.source}: no samples in the window")
     return (value.max() - value.min()) / 2
-
-
-def phase_difference_deg(lead, lag):
-    """Signed phase of the first phasor minus the second, in (-180, 180] deg."""
-    if lead == 0 or lag == 0:
-        raise tones.WaveformError("no fundamental to take a phase from")
-    difference = math.degrees(cmath.phase(lead / lag))
-    return 180.0 if difference == -180.0 else difference
 
 
 def driven_case(path, f_lo2, t_start=T_START, t_stop=T_STOP):

@@ -2,8 +2,6 @@ import math
 import os
 import sys
 
-import numpy as np
-
 from aldex import tones
 
 WAVEFORM = "iq_upconv.txt"
@@ -17,14 +15,9 @@ P_IN_DBM = -25.0
 COLUMNS = 4
 
 
-def quadrature(gate_i, gate_q, t_start, t_stop):
-    """Signed phase of the Q LO minus the I LO in degrees, and Q over I swing in dB."""
-    phasor_i = tones.tone_phasor(gate_i, F_LO, t_start, t_stop, whole=F_IF)
-    phasor_q = tones.tone_phasor(gate_q, F_LO, t_start, t_stop, whole=F_IF)
-    if not (abs(phasor_i) > 0 and abs(phasor_q) > 0):
-        raise tones.WaveformError("no LO at the cores' upper gates")
-    phase = math.degrees(np.angle(phasor_q / phasor_i))
-    return phase, 20 * math.log10(abs(phasor_q) / abs(phasor_i))
+def gate_phasors(gate_i, gate_q, t_start, t_stop):
+    """The LO fundamental at the I and Q cores' upper gates, as phasors of the gate difference."""
+    return tuple(tones.tone_phasor(gate, F_LO, t_start, t_stop, whole=F_IF) for gate in (gate_i, gate_q))
 
 
 def figures(rfout, gate_i, gate_q, supply):
@@ -32,7 +25,8 @@ def figures(rfout, gate_i, gate_q, supply):
     t_start = t_stop - WINDOW
     powers = tones.sideband_powers(rfout, F_LO, F_IF, t_start, t_stop)
     lo2_dbm = tones.dbm_from_amplitude(tones.tone_amplitude_hann(rfout, F_LO2, t_start, t_stop, whole=F_IF))
-    phase, ratio = quadrature(gate_i, gate_q, t_start, t_stop)
+    phasor_i, phasor_q = gate_phasors(gate_i, gate_q, t_start, t_stop)
+    phase = tones.phase_difference_deg(phasor_q, phasor_i)
     return {
         "gain_db": powers.usb_dbm - P_IN_DBM,
         "lsb_gain_db": powers.lsb_dbm - P_IN_DBM,
@@ -42,9 +36,9 @@ def figures(rfout, gate_i, gate_q, supply):
         "lo_dbm": powers.lo_dbm,
         "lo2_dbm": lo2_dbm,
         "phase_deg": phase,
-        "swing_ratio_db": ratio,
-        "lo_swing_i_v": tones.tone_amplitude(gate_i, F_LO, t_start, t_stop, whole=F_IF) / 2,
-        "lo_swing_q_v": tones.tone_amplitude(gate_q, F_LO, t_start, t_stop, whole=F_IF) / 2,
+        "swing_ratio_db": 20 * math.log10(abs(phasor_q) / abs(phasor_i)),
+        "lo_swing_i_v": abs(phasor_i) / 2,
+        "lo_swing_q_v": abs(phasor_q) / 2,
         "supply_lo2_uv": 1e6 * tones.tone_amplitude_hann(supply, F_LO2, t_start, t_stop, whole=F_IF),
     }
 

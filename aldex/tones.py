@@ -1,3 +1,4 @@
+import cmath
 import math
 import os
 from dataclasses import dataclass
@@ -171,6 +172,14 @@ def tone_phasor(waveform, frequency, t_start, t_stop, whole=None):
     """Complex peak amplitude of one tone, its phase taken at t_start, over whole periods as tone_amplitude."""
     samples, span = _window(waveform, t_start, t_stop, (whole or frequency,))
     return _phasor(samples, span, frequency, waveform.source)
+
+
+def phase_difference_deg(lead, lag):
+    """Signed phase of the first phasor minus the second, in (-180, 180] deg."""
+    if lead == 0 or lag == 0:
+        raise WaveformError("no fundamental to take a phase from")
+    difference = math.degrees(cmath.phase(lead / lag))
+    return 180.0 if difference == -180.0 else difference
 
 
 def tone_amplitude_hann(waveform, frequency, t_start, t_stop, whole=None):
