@@ -6,7 +6,7 @@ VDD vdd 0 {vdd}
 VREF vref 0 {vdd}
 IB vref ibias 50u
 VPD pd 0 0
-XBIAS vdd 0 ibias pd pdh vifb vlob ibal ilo iref vifb pg gb aldex_bias rf_units=8
+XBIAS vdd 0 ibias pd pdh vifb vlob ibal ilo iref vifb pg gb aldex_bias rf_units={iq_rf_units}
 RBAL vdd ibal 20k
 VLOAD vload 0 0.9
 RILO vload ilo 10k
@@ -16,7 +16,7 @@ VPORT1 outp outn dc 0 ac 1 portnum 1 z0 50
 VPORT2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 XXFMR outp outn vdd in vrfb 0 aldex_iq_xfmr
-XRF vdd 0 in vrfb rfd rfout iref rf_buffer rdeq_length=14.4
+XRF vdd 0 in vrfb rfd rfout iref rf_buffer rdeq_length={iq_rdeq_length}
 LDRAIN vdd drain_spiral 7n
 RDRAIN drain_spiral rfd 13.41
 

@@ -1,8 +1,13 @@
 * ALDEX quadrature pair
+
+* THE PAIR'S RF BUFFER SETTINGS, SHARED WITH ITS STABILITY BENCH
+.param iq_rf_units=8
+.param iq_rdeq_length=14.4
+
 .subckt aldex_iq VDD VSS IFIP IFIN IFQP IFQN LO2P LO2N RFOUT IBIAS PD
 
 * BIAS
-XBIAS VDD VSS IBIAS PD PDH VIFB VLOB IBALI ILOI IRF VIFB PG GB aldex_bias rf_units=8
+XBIAS VDD VSS IBIAS PD PDH VIFB VLOB IBALI ILOI IRF VIFB PG GB aldex_bias rf_units={iq_rf_units}
 XBIASQ VDD VSS IBIAS GB IBALQ ILOQ IDIV iq_bias
 
 * LO DIVIDER
@@ -23,7 +28,7 @@ XCOREQ PRIP PRIN IFGQP IFGQN LOBQP LOBQN VLOB VSS aldex_core
 * buffer runs on half the single's reference (aldex_bias rf_units) to keep the pair
 * inside its power. Its drain de-Q is 0.9 kOhm rather than 390 ohm, which gives back
 * 1.2 to 1.5 dB for no current.
-XRF VDD VSS SECH VRFB RFD RFOUT IRF rf_buffer rdeq_length=14.4
+XRF VDD VSS SECH VRFB RFD RFOUT IRF rf_buffer rdeq_length={iq_rdeq_length}
 
 * LO TANK SPIRALS, 2 NH, Q 8 AT 2.44 GHZ
 LLOIP VDD LOLIP 2n
