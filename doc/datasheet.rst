@@ -79,6 +79,11 @@ Operating conditions
      - Range
    * - Supply
      - 1.71 to 1.89 V
+   * - Supply source
+     - Every figure of the single mixer is taken with VDD held by an ideal source at the pin. The
+       block has no supply decoupling of its own, so VDD must be decoupled on chip. Fed through a
+       bond wire alone, the conversion gain falls and misses the specification's -6 dB at the
+       hot, low-supply crossing with the passives low
    * - Temperature
      - -40 to 85 C
    * - IF input common mode

@@ -172,6 +172,11 @@ The single mixer as first signed off with its core and balun extracted was revie
      - The bias block's middle-node loop had no stability row.
      - bias_loop breaks the loop at the replica's lower gate, a port that the top level joins to VIFB, with every load of VIFB in place, and a copy of the gate taken off by the break. Least phase margin 71.8 (ss_cold) deg.
      - bias_loop_phase_margin (locked)
+   * - M7
+     - moderate
+     - Fed through a bond wire alone, the single mixer misses -6 dB gain at the hot low-supply crossing with passives low. No document named the supply.
+     - Datasheet and README: decouple VDD on chip.
+     - documents only, not run
    * - minor
      - minor
      - XCT's bottom plate loaded OUTN 7 fF more than OUTP, the LO gates coupled unevenly to the IF and middle nodes (lgp to IFP 1.07 fF against lgn to IFP 0.14 fF), and 551 um2 of the balun's tail diffusion sat on a dummy whose bulk is the tail net.

@@ -97,7 +97,7 @@ The core and the balun are drawn in Magic by one script each (`layout/aldex_core
 
 | Port | Direction | Function |
 |---|---|---|
-| VDD, VSS | supply | 1.71 to 1.89 V |
+| VDD, VSS | supply | 1.71 to 1.89 V. Every figure of the single mixer is taken with VDD held by an ideal source at the pin. The block has no supply decoupling of its own, so VDD must be decoupled on chip. Fed through a bond wire alone, the conversion gain falls and misses the specification's -6 dB at the hot, low-supply crossing with the passives low |
 | IFP, IFN | input | baseband, 50 ohm each, DC-coupled, common mode 0.25 to 0.35 V; for single-ended drive IFN is terminated with 50 ohm at the common mode. Each pin draws 0.5 to 2.0 mA of DC current from its source, the more the higher its common mode |
 | LOP, LON | input | LO at 2.44 GHz, 0 dBm from 100 ohm differential, AC-coupled on chip |
 | RFOUT | output | single-ended 50 ohm, 2.40 to 2.4835 GHz, AC-coupled |
